@@ -5,7 +5,9 @@
 * and needs no start-up path. Mirrors use the same unit device on both sides
 * (NMOS W = 0.5 L = 8 at 0.1 uA, PMOS W = 0.7 L = 2 at 0.5 uA) with m for the
 * ratio, because narrow-width effects in the kit move the current density of a
-* PMOS by a factor of three between W = 0.7 and W = 12.
+* PMOS by a factor of three between W = 0.7 and W = 12. Every copy made with m
+* carries the same mult, because the kit scales its one mismatch draw by
+* 1/sqrt(l*w*mult).
 
 .subckt mahix_bias IBIAS VBN VBNC VBP VBPC VDDA VSSA
 
@@ -19,9 +21,9 @@ XMREF  IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=1
 * Mirrors into the PMOS diode (0.5 uA) and the VBPC diode (0.4 uA). VBPC sits
 * near 0.3 V at ss, against 0.6 V on the reference diode, so L = 8 keeps that
 * drain difference under 2 % of current (9.5 % at L = 2, ss_cold).
-XMN1   VBP   IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=5
+XMN1   VBP   IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=5 mult=5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2   VBPC  IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=4
+XMN2   VBPC  IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 m=4 mult=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
@@ -41,7 +43,7 @@ XMP2   VBNC  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1
 * NMOS current-source gate VBN
 * ------------------------------------------------------------------------------
 * five NMOS units at 0.5 uA, the density of the OTA tails and sinks
-XMND   VBN   VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=5
+XMND   VBN   VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=5 mult=5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------

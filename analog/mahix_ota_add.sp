@@ -11,47 +11,49 @@
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-* lvt, gm/ID about 20 at 1.7 uA each: gm near 34 uS gives 12 MHz into the
-* 0.45 pF of the SAR top plates
-XM1    FOLDN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2    FOLDP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=1 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lvt, gm/ID about 19 at 2.6 uA each: gm near 50 uS. Va on the drawn core's top
+* plates must settle within 0.5 % in three ticks, and 2.2 uA each left 0.60 %
+* at ss_cold. The ss_cold differential margin falls as gm rises (59.8 deg
+* here), so the pair is no wider.
+XM1    FOLDN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=4.5 L=1 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM2    FOLDP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=4.5 L=1 nf=1
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* 3.4 uA, 34 NMOS bias units
-XMTAIL TAIL  VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=34
+* 5.2 uA, 52 NMOS bias units
+XMTAIL TAIL  VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=52 mult=52
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Folding sources and PMOS cascodes
 * ------------------------------------------------------------------------------
-* 3.5 uA each (7 PMOS bias units), 1.7 uA to the input and 1.8 uA to the output
+* 5.5 uA each (11 PMOS bias units), 2.6 uA to the input and 2.9 uA to the output
 * branch, so a fully steered pair still leaves the folding node its current.
-* These two sources are the whole static draw of the cell, 7 uA.
-XMP1   FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=7
+* These two sources are the whole static draw of the cell, 11 uA.
+XMP1   FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=11 mult=11
 + ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMP2   FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=7
+XMP2   FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=11 mult=11
 + ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* gm/ID about 14 at 1.8 uA; L = 0.5 keeps the folding pole far above the loop
-XMPC1  OUTN  VBPC FOLDN VDDA sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPC2  OUTP  VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=2.5 L=0.5 nf=1
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
+* gm/ID about 14 at 2.9 uA; L = 0.5 keeps the folding pole far above the loop
+XMPC1  OUTN  VBPC FOLDN VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC2  OUTP  VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * NMOS cascodes and CMFB-controlled sinks
 * ------------------------------------------------------------------------------
-* gm/ID about 14 at 1.8 uA
-XMNC1  OUTN  VBNC SRCN VSSA sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 nf=1
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMNC2  OUTP  VBNC SRCP VSSA sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 nf=1
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
+* gm/ID about 15 at 2.9 uA
+XMNC1  OUTN  VBNC SRCN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC2  OUTP  VBNC SRCP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 1.8 uA each (18 units) when CMC equals VBN, the whole sink under CMFB control
-XMN1   SRCN  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=18
+* 2.9 uA each (29 units) when CMC equals VBN, the whole sink under CMFB control
+XMN1   SRCN  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=29 mult=29
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2   SRCP  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=18
+XMN2   SRCP  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=29 mult=29
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------

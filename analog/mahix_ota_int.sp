@@ -19,7 +19,7 @@ XM2    FOLDP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt W=6 L=1 nf=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * 7.6 uA, 76 NMOS bias units; the pair slews at 3.8 uA per side into about 1 pF
-XMTAIL TAIL  VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=76
+XMTAIL TAIL  VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=76 mult=76
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
@@ -28,9 +28,9 @@ XMTAIL TAIL  VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=76
 * 7.5 uA each (15 PMOS bias units), 3.8 uA to the input and 3.7 uA to the
 * output branch, so a fully steered pair leaves the folding node nearly all its
 * current. These two sources are the whole static draw of the cell, 15 uA.
-XMP1   FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=15
+XMP1   FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=15 mult=15
 + ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMP2   FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=15
+XMP2   FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.7 L=2 nf=1 m=15 mult=15
 + ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * gm/ID about 13 at 3.7 uA; L = 0.5 keeps the folding pole far above the loop
@@ -49,9 +49,9 @@ XMNC2  OUTP  VBNC SRCP VSSA sky130_fd_pr__nfet_01v8 W=1.2 L=0.5 nf=1
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * 3.7 uA each (37 units) when CMC equals VBN, the whole sink under CMFB control
-XMN1   SRCN  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=37
+XMN1   SRCN  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=37 mult=37
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2   SRCP  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=37
+XMN2   SRCP  CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 m=37 mult=37
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------

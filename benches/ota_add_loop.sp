@@ -1,13 +1,12 @@
-MAHIX adder OTA loop gain in ph1 and ph2
+MAHIX adder OTA loop gain in ph1 and ph2, and settling of Va
 * ==============================================================================
-* ota_add_loop.sp  adder OTA loops at the clocked operating point
+* ota_add_loop.sp  adder OTA loops and settling of Va
 * ==============================================================================
 * The adder runs to steady state on a fixed Vi of 0.2 V, with Cd shorted in every
 * ph1 so that each cycle repeats. Each phase is then frozen, the floating nodes
 * are held at their clocked values, and Tian probes at the OTA outputs open the
-* differential and common-mode loops together. The quantizer is modelled by its
-* top-plate switch, Cd with its plate-B switches, the SAR capacitors (4, 2 and
-* 1 Cq, bottoms on VIN) and the comparator input.
+* differential and common-mode loops together. The load is the quantizer core
+* itself. Two more runs, each with one ph2 held, give the settling of Va.
 
 .include $ROOT/analog/mahix_adder.sp
 
@@ -29,10 +28,13 @@ Rrefn  refn_s vrefn 50
 Vcm    vcm_s 0 0.9
 Rcm    vcm_s vcm 50
 
+* input, with a step source that only the settling runs use
 Vinp   inp_s 0 0.95
-Rinp   inp_s vinp 1k
+Vkp    inp_k inp_s PWL(0 0 1 0)
+Rinp   inp_k vinp 1k
 Vinn   inn_s 0 0.85
-Rinn   inn_s vinn 1k
+Vkn    inn_k inn_s PWL(0 0 1 0)
+Rinn   inn_k vinn 1k
 
 * integrator output, Vi = 0.2 V
 Vvip   vip_s 0 1.0
@@ -64,31 +66,13 @@ Iprbp  0 otap 0
 Iprbn  0 otan 0
 
 * ------------------------------------------------------------------------------
-* Load: quantizer top plates and residue capacitor
+* Load: the quantizer core, bottom plates held on VIN, comparator idle
 * ------------------------------------------------------------------------------
-Xdtop  p2e tope topb vdda 0 mahix_drv
-Xdvcm  p1  cdve cdvb vdda 0 mahix_drv
-Xdrst  p1e cdre cdrb vdda 0 mahix_drv
-
-Xtopp  topp outp tope topb vdda 0 mahix_tgate
-Xtopn  topn outn tope topb vdda 0 mahix_tgate
-Xcdgp  cdbp sump tope topb vdda 0 mahix_tgate
-Xcdgn  cdbn sumn tope topb vdda 0 mahix_tgate
-Xcdvp  cdbp vcm  cdve cdvb vdda 0 mahix_tgate
-Xcdvn  cdbn vcm  cdve cdvb vdda 0 mahix_tgate
-Xcdrp  topp cdbp cdre cdrb vdda 0 mahix_tgate
-Xcdrn  topn cdbn cdre cdrb vdda 0 mahix_tgate
-
-XCdp   topp cdbp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XCdn   topn cdbn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XCq4p  topp vinp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCq2p  topp vinp sky130_fd_pr__cap_mim_m3_1 W=10 L=5 MF=1
-XCq1p  topp vinp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XCq4n  topn vinn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
-XCq2n  topn vinn sky130_fd_pr__cap_mim_m3_1 W=10 L=5 MF=1
-XCq1n  topn vinn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XCcmpp topp 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-XCcmpn topn 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+* The core is the drawn one wherever the configuration gives its layout, so Va
+* carries the wiring of the top plates and of plate B.
+Xq     vinp vinn vrefp vrefn vcm outp outn sump sumn cmp vdda p2e p2e p1 p1e
++ 0 0 0 0 0 0 0 vdda 0 mahix_quantizer
+XCcmp  cmp 0 sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
 
 * ------------------------------------------------------------------------------
 * Holds for the floating nodes
@@ -104,300 +88,67 @@ Vhsn   hsn 0 0.9
 Rhcm   xota.cmc hcm 1e12
 Vhcm   hcm 0 0.6
 
-* The DC gain from CMC to the output common mode is about 80 dB, so a microvolt
-* of transient error, or the gmin pull on a hold, would move the frozen output
-* by many millivolts. The CMC hold is therefore trimmed within 2 mV until the
-* frozen output common mode equals the clocked one, and op_diff_mv judges the
-* CMC node itself. Where the summing nodes float, the N-side hold is trimmed
-* for the clocked output difference the same way.
-
 .control
 set num_threads=1
 option reltol=1e-4
-save v(outp) v(outn) v(sump) v(sumn) v(xota.cmc) v(otap) v(otan) i(vprbp) i(vprbn) i(vdd) v(vdda)
-shell rm -f op_diff.txt
+
+set ph2_sources   = ( vp2 vp2e )
+set ph1_sources   = ( vp1 vp1e )
+set reset_sources = ( vcmrst )
+set floating      = ( ph2 )
+source $ROOT/benches/ota_loop.ctl
 
 * ------------------------------------------------------------------------------
-* Clocked steady state, two reset cycles and three more
+* Settling of Va, the fifth ph2 held for 1 us
 * ------------------------------------------------------------------------------
-tran 2n 4818n
-meas tran supply_v find v(vdda) at=1u > /dev/null
-set supply = "$&supply_v"
+* The clocks stop after four cycles with P2 and P2E high, so Va at the top-plate
+* opening (tick 3.5 of the fifth cycle) and its settled value come from one run.
+* In the converter Cd enters ph2 holding the residue. Here a step of the SAR
+* inputs at tick 7.75 of the fourth cycle, after Cd has been shorted and while
+* plate B is still at VCM, leaves about 0.86 of the step on Cd.
+* Every source and hold altered by the loop runs goes back to its value at t = 0,
+* which the operating point of a transient takes once a DC value is given.
+alter rhsp = 1e12
+alter rhsn = 1e12
+alter rhcm = 1e12
+alter vhsp dc = 0.9
+alter vhsn dc = 0.9
+alter vhcm dc = 0.6
+alter vcmrst dc = $supply
+alter vp1 dc = 0
+alter vp1e dc = 0
+alter vp2 dc = $supply
+alter vp2e dc = $supply
 
-meas tran ph2_sp find v(sump) at=4254.6n > /dev/null
-meas tran ph2_sn find v(sumn) at=4254.6n > /dev/null
-meas tran ph2_cm find v(xota.cmc) at=4254.6n > /dev/null
-meas tran ph2_op find v(outp) at=4254.6n > /dev/null
-meas tran ph2_on find v(outn) at=4254.6n > /dev/null
-let ph2_ocm = (ph2_op + ph2_on)/2
-let ph2_odm = ph2_op - ph2_on
-set ph2_sp = "$&ph2_sp"
-set ph2_sn = "$&ph2_sn"
-set ph2_cm = "$&ph2_cm"
-set ph2_ocm = "$&ph2_ocm"
-set ph2_odm = "$&ph2_odm"
+* P2 and P2E inverted, so that they stay high after their fourth low pulse
+alter @vp1[pulse]  = [ 0 $supply 540.84375n 1n 1n 419.65625n 961.5n 4 ]
+alter @vp1e[pulse] = [ 0 $supply 540.84375n 1n 1n 359.5625n 961.5n 4 ]
+alter @vp2[pulse]  = [ $supply 0 480.75n 1n 1n 539.84375n 961.5n 4 ]
+alter @vp2e[pulse] = [ $supply 0 420.65625n 1n 1n 599.9375n 961.5n 4 ]
 
-meas tran ph1_sp find v(sump) at=4735.4n > /dev/null
-meas tran ph1_sn find v(sumn) at=4735.4n > /dev/null
-meas tran ph1_cm find v(xota.cmc) at=4735.4n > /dev/null
-meas tran ph1_op find v(outp) at=4735.4n > /dev/null
-meas tran ph1_on find v(outn) at=4735.4n > /dev/null
-let ph1_ocm = (ph1_op + ph1_on)/2
-let ph1_odm = ph1_op - ph1_on
-set ph1_sp = "$&ph1_sp"
-set ph1_sn = "$&ph1_sn"
-set ph1_cm = "$&ph1_cm"
-set ph1_ocm = "$&ph1_ocm"
-set ph1_odm = "$&ph1_odm"
-
-alter rhsp = 1e8
-alter rhsn = 1e8
-alter rhcm = 1e8
-
-* ------------------------------------------------------------------------------
-* ph2: frozen with P2, P2E high
-* ------------------------------------------------------------------------------
-* switches frozen, probes idle, holds at the clocked values
-alter @vp2[dc] = $supply
-alter @vp2e[dc] = $supply
-alter @vp1[dc] = 0
-alter @vp1e[dc] = 0
-alter @vcmrst[dc] = 0
-alter @vprbp[acmag] = 0
-alter @vprbp[acphase] = 0
-alter @vprbn[acmag] = 0
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbp[acphase] = 0
-alter @iprbn[acmag] = 0
-alter @iprbn[acphase] = 0
-alter @vhsp[dc] = $ph2_sp
-alter @vhsn[dc] = $ph2_sn
-alter @vhcm[dc] = $ph2_cm
-
-set hcm = $ph2_cm
-set hsn = $ph2_sn
-let lo = $hcm - 0.002
-let hi = $hcm + 0.002
-dc vhcm $&lo $&hi 0.0002
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hsn - 0.002
-let hi = $hsn + 0.002
-dc vhsn $&lo $&hi 0.0002
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph2_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hsn - 0.0002
-let hi = $hsn + 0.0002
-dc vhsn $&lo $&hi 2e-05
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph2_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hsn - 2e-05
-let hi = $hsn + 2e-05
-dc vhsn $&lo $&hi 2e-06
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph2_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-
-op
-let ocm_err = abs((v(outp) + v(outn))/2 - $ph2_ocm)
-let cmc_err = abs(v(xota.cmc) - $ph2_cm)
-if ocm_err > cmc_err
-  let diff_mv = 1000*ocm_err
-else
-  let diff_mv = 1000*cmc_err
+* Two cases: Vi of 0.2 V as in the loop runs with the largest residue,
+* 0.225 V, which takes Va to about -0.42 V, and Vi of 0.45 V with none.
+* Time is counted from the middle of the P2E edge at tick 3.5 of the fifth cycle.
+save v(xq.topp) v(xq.topn)
+set levels = ( 0.2 0.45 )
+set kicks = ( -0.26 0 )
+set case = 1
+foreach level $levels
+  set kick = $kicks[$case]
+  let high = 0.9 + $level/2
+  let low = 0.9 - $level/2
+  alter vvip dc = high
+  alter vvin dc = low
+  let up = $kick/2
+  let down = -$kick/2
+  alter @vkp[pwl] = [ 0 0 3815.95n 0 3816.95n $&up 6u $&up ]
+  alter @vkn[pwl] = [ 0 0 3815.95n 0 3816.95n $&down 6u $&down ]
+  tran 2n 5268n
+  let since = time - 4267.15625n
+  let va = v(xq.topp) - v(xq.topn)
+  wrdata settle_{$level}.dat since va
+  let next = $case + 1
+  set case = "$&next"
 end
-echo "ph2 $&diff_mv" >> op_diff.txt
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 180
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph2_dm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 180
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph2_dm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph2_cm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 0
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph2_cm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
-* ------------------------------------------------------------------------------
-* ph1: frozen with P1, P1E high
-* ------------------------------------------------------------------------------
-* switches frozen, probes idle, holds at the clocked values
-alter @vp1[dc] = $supply
-alter @vp1e[dc] = $supply
-alter @vp2[dc] = 0
-alter @vp2e[dc] = 0
-alter @vcmrst[dc] = 0
-alter @vprbp[acmag] = 0
-alter @vprbp[acphase] = 0
-alter @vprbn[acmag] = 0
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbp[acphase] = 0
-alter @iprbn[acmag] = 0
-alter @iprbn[acphase] = 0
-alter @vhsp[dc] = $ph1_sp
-alter @vhsn[dc] = $ph1_sn
-alter @vhcm[dc] = $ph1_cm
-
-set hcm = $ph1_cm
-set hsn = $ph1_sn
-let lo = $hcm - 0.002
-let hi = $hcm + 0.002
-dc vhcm $&lo $&hi 0.0002
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-
-op
-let ocm_err = abs((v(outp) + v(outn))/2 - $ph1_ocm)
-let cmc_err = abs(v(xota.cmc) - $ph1_cm)
-if ocm_err > cmc_err
-  let diff_mv = 1000*ocm_err
-else
-  let diff_mv = 1000*cmc_err
-end
-echo "ph1 $&diff_mv" >> op_diff.txt
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 180
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph1_dm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 180
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph1_dm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph1_cm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 0
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph1_cm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
 .endc
 .end

@@ -83,339 +83,14 @@ Vhsn   hsn 0 0.9
 Rhcm   xota.cmc hcm 1e12
 Vhcm   hcm 0 0.6
 
-* The DC gain from CMC to the output common mode is about 80 dB, so a microvolt
-* of transient error, or the gmin pull on a hold, would move the frozen output
-* by many millivolts. The CMC hold is therefore trimmed within 2 mV until the
-* frozen output common mode equals the clocked one, and op_diff_mv judges the
-* CMC node itself. Where the summing nodes float, the N-side hold is trimmed
-* for the clocked output difference the same way.
-
 .control
 set num_threads=1
 option reltol=1e-4
-save v(outp) v(outn) v(sump) v(sumn) v(xota.cmc) v(otap) v(otan) i(vprbp) i(vprbn) i(vdd) v(vdda)
-shell rm -f op_diff.txt
 
-* ------------------------------------------------------------------------------
-* Clocked steady state, two reset cycles and three more
-* ------------------------------------------------------------------------------
-tran 2n 4818n
-meas tran supply_v find v(vdda) at=1u > /dev/null
-set supply = "$&supply_v"
-
-meas tran ph2_sp find v(sump) at=4254.6n > /dev/null
-meas tran ph2_sn find v(sumn) at=4254.6n > /dev/null
-meas tran ph2_cm find v(xota.cmc) at=4254.6n > /dev/null
-meas tran ph2_op find v(outp) at=4254.6n > /dev/null
-meas tran ph2_on find v(outn) at=4254.6n > /dev/null
-let ph2_ocm = (ph2_op + ph2_on)/2
-let ph2_odm = ph2_op - ph2_on
-set ph2_sp = "$&ph2_sp"
-set ph2_sn = "$&ph2_sn"
-set ph2_cm = "$&ph2_cm"
-set ph2_ocm = "$&ph2_ocm"
-set ph2_odm = "$&ph2_odm"
-
-meas tran ph1_sp find v(sump) at=4735.4n > /dev/null
-meas tran ph1_sn find v(sumn) at=4735.4n > /dev/null
-meas tran ph1_cm find v(xota.cmc) at=4735.4n > /dev/null
-meas tran ph1_op find v(outp) at=4735.4n > /dev/null
-meas tran ph1_on find v(outn) at=4735.4n > /dev/null
-let ph1_ocm = (ph1_op + ph1_on)/2
-let ph1_odm = ph1_op - ph1_on
-set ph1_sp = "$&ph1_sp"
-set ph1_sn = "$&ph1_sn"
-set ph1_cm = "$&ph1_cm"
-set ph1_ocm = "$&ph1_ocm"
-set ph1_odm = "$&ph1_odm"
-
-alter rhsp = 1e8
-alter rhsn = 1e8
-alter rhcm = 1e8
-
-* ------------------------------------------------------------------------------
-* ph2: frozen with P2, P2E, DAC high
-* ------------------------------------------------------------------------------
-* switches frozen, probes idle, holds at the clocked values
-alter @vp2[dc] = $supply
-alter @vp2e[dc] = $supply
-alter @vdac[dc] = $supply
-alter @vp1[dc] = 0
-alter @vp1e[dc] = 0
-alter @vrsti[dc] = 0
-alter @vcmrst[dc] = 0
-alter @vprbp[acmag] = 0
-alter @vprbp[acphase] = 0
-alter @vprbn[acmag] = 0
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbp[acphase] = 0
-alter @iprbn[acmag] = 0
-alter @iprbn[acphase] = 0
-alter @vhsp[dc] = $ph2_sp
-alter @vhsn[dc] = $ph2_sn
-alter @vhcm[dc] = $ph2_cm
-
-set hcm = $ph2_cm
-set hsn = $ph2_sn
-let lo = $hcm - 0.002
-let hi = $hcm + 0.002
-dc vhcm $&lo $&hi 0.0002
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hsn - 0.002
-let hi = $hsn + 0.002
-dc vhsn $&lo $&hi 0.0002
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph2_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hsn - 0.0002
-let hi = $hsn + 0.0002
-dc vhsn $&lo $&hi 2e-05
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph2_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hsn - 2e-05
-let hi = $hsn + 2e-05
-dc vhsn $&lo $&hi 2e-06
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph2_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph2_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-
-op
-let ocm_err = abs((v(outp) + v(outn))/2 - $ph2_ocm)
-let cmc_err = abs(v(xota.cmc) - $ph2_cm)
-if ocm_err > cmc_err
-  let diff_mv = 1000*ocm_err
-else
-  let diff_mv = 1000*cmc_err
-end
-echo "ph2 $&diff_mv" >> op_diff.txt
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 180
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph2_dm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 180
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph2_dm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph2_cm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 0
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph2_cm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
-* ------------------------------------------------------------------------------
-* ph1: frozen with P1, P1E high
-* ------------------------------------------------------------------------------
-* switches frozen, probes idle, holds at the clocked values
-alter @vp1[dc] = $supply
-alter @vp1e[dc] = $supply
-alter @vp2[dc] = 0
-alter @vp2e[dc] = 0
-alter @vdac[dc] = 0
-alter @vrsti[dc] = 0
-alter @vcmrst[dc] = 0
-alter @vprbp[acmag] = 0
-alter @vprbp[acphase] = 0
-alter @vprbn[acmag] = 0
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbp[acphase] = 0
-alter @iprbn[acmag] = 0
-alter @iprbn[acphase] = 0
-alter @vhsp[dc] = $ph1_sp
-alter @vhsn[dc] = $ph1_sn
-alter @vhcm[dc] = $ph1_cm
-
-set hcm = $ph1_cm
-set hsn = $ph1_sn
-let lo = $hcm - 0.002
-let hi = $hcm + 0.002
-dc vhcm $&lo $&hi 0.0002
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hsn - 0.002
-let hi = $hsn + 0.002
-dc vhsn $&lo $&hi 0.0002
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph1_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hsn - 0.0002
-let hi = $hsn + 0.0002
-dc vhsn $&lo $&hi 2e-05
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph1_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hsn - 2e-05
-let hi = $hsn + 2e-05
-dc vhsn $&lo $&hi 2e-06
-let swept = v(outp) - v(outn)
-meas dc trim when swept = $ph1_odm > /dev/null
-set hsn = "$&trim"
-alter @vhsn[dc] = trim
-let lo = $hcm - 0.0002
-let hi = $hcm + 0.0002
-dc vhcm $&lo $&hi 2e-05
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-let lo = $hcm - 2e-05
-let hi = $hcm + 2e-05
-dc vhcm $&lo $&hi 2e-06
-let swept = (v(outp) + v(outn))/2
-meas dc trim when swept = $ph1_ocm > /dev/null
-set hcm = "$&trim"
-alter @vhcm[dc] = trim
-
-op
-let ocm_err = abs((v(outp) + v(outn))/2 - $ph1_ocm)
-let cmc_err = abs(v(xota.cmc) - $ph1_cm)
-if ocm_err > cmc_err
-  let diff_mv = 1000*ocm_err
-else
-  let diff_mv = 1000*cmc_err
-end
-echo "ph1 $&diff_mv" >> op_diff.txt
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 180
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph1_dm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 180
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) - v(otan))/2
-let ip = -(i(vprbp) - i(vprbn))/2
-let vo = v(otap) - v(otan)
-let vi = v(sumn) - v(sump)
-wrdata ph1_dm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
-alter @vprbp[acmag] = 1
-alter @vprbn[acmag] = 1
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 0
-alter @iprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph1_cm_v.dat vx ip vo vi
-alter @vprbn[acphase] = 0
-alter @iprbp[acmag] = 1
-alter @iprbn[acmag] = 1
-alter @iprbn[acphase] = 0
-alter @vprbp[acmag] = 0
-alter @vprbn[acmag] = 0
-ac dec 10 10 10g
-let vx = (v(otap) + v(otan))/2
-let ip = -(i(vprbp) + i(vprbn))/2
-let vo = (v(otap) + v(otan))/2
-let vi = (v(sumn) + v(sump))/2
-wrdata ph1_cm_i.dat vx ip vo vi
-alter @iprbn[acphase] = 0
-
+set ph2_sources   = ( vp2 vp2e vdac )
+set ph1_sources   = ( vp1 vp1e )
+set reset_sources = ( vrsti vcmrst )
+set floating      = ( ph2 ph1 )
+source $ROOT/benches/ota_loop.ctl
 .endc
 .end
