@@ -11,11 +11,11 @@ GMID    := build/gmid/nfet_01v8_tt.npz
 COSIM   := build/seq/mahix_seq_cosim.vvp
 RTL     := rtl/mahix_seq.sv tb/mahix_seq_cosim.sv
 
-.PHONY: all build gmid rtl sim test signoff clean
+.PHONY: all build gmid rtl layout layout-plot sim test signoff clean
 
 all: build
 
-build: gmid rtl
+build: gmid rtl layout
 
 # ------------------------------------------------------------------------------
 # Generated views
@@ -32,6 +32,12 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s mahix_seq_cosim -o $@ $(RTL)
 
+layout:
+	$(PYTHON) layout/mahix_quantizer.py build/gds/mahix_quantizer.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/gds/mahix_quantizer.gds doc/mahix_quantizer.png
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -45,6 +51,35 @@ test: build
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Crossings outside CI
+# ------------------------------------------------------------------------------
+# Each crossing is a separate signoff sim, so that its table holds the verdict
+# of that crossing alone. A miss still writes the table, and then fails. The
+# sources are stamped first, because a circuit edited during the run would
+# leave the crossings on different circuits.
+CROSSINGS         := benches/mahix_crossings.toml
+CROSSINGS_CORNERS ?= ff_hot_lowv ss_hot_lowpass ff_cold_highpass
+CROSSINGS_BENCHES ?= adc_dc startup ota_int_loop ota_add_loop quantizer_residue
+CROSSINGS_OUT     ?= build/crossings
+CROSSINGS_DOC     ?= doc/crossings.rst
+CROSSINGS_J       ?= 2
+
+.PHONY: crossings
+
+crossings: build
+	$(PYTHON) -m mahix.crossings check $(CONFIG) $(CROSSINGS)
+	rm -rf $(CROSSINGS_OUT)
+	$(PYTHON) -m mahix.crossings stamp $(CROSSINGS_OUT)
+	status=0; \
+	for corner in $(CROSSINGS_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $$corner \
+	        -j $(CROSSINGS_J) --out $(CROSSINGS_OUT)/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m mahix.crossings table $(CROSSINGS) $(CROSSINGS_OUT) $(CROSSINGS_DOC) || status=1; \
+	sed -n '/begin generated crossings/,/end generated crossings/p' $(CROSSINGS_DOC); \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -11,18 +11,18 @@
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
-XDSAMP  SAMP   samp   sampb   VDDA VSSA mahix_drv
-XDTOP   TOPEN  topen  topenb  VDDA VSSA mahix_drv
-XDVG    CDVG   cdvg   cdvgb   VDDA VSSA mahix_drv
-XDVCM   CDVCM  cdvcm  cdvcmb  VDDA VSSA mahix_drv
-XDRST   CDRST  cdrst  cdrstb  VDDA VSSA mahix_drv
-XDQP2   QP2    qp2    qp2b    VDDA VSSA mahix_drv
-XDQP1   QP1    qp1    qp1b    VDDA VSSA mahix_drv
-XDQP0   QP0    qp0    qp0b    VDDA VSSA mahix_drv
-XDQN2   QN2    qn2    qn2b    VDDA VSSA mahix_drv
-XDQN1   QN1    qn1    qn1b    VDDA VSSA mahix_drv
-XDQN0   QN0    qn0    qn0b    VDDA VSSA mahix_drv
-XDSTB   STROBE strobe strobeb VDDA VSSA mahix_drv
+XDSAMP  SAMP   sampe   sampb   VDDA VSSA mahix_drv
+XDTOP   TOPEN  topene  topenb  VDDA VSSA mahix_drv
+XDVG    CDVG   cdvge   cdvgb   VDDA VSSA mahix_drv
+XDVCM   CDVCM  cdvcme  cdvcmb  VDDA VSSA mahix_drv
+XDRST   CDRST  cdrste  cdrstb  VDDA VSSA mahix_drv
+XDQP2   QP2    qp2e    qp2b    VDDA VSSA mahix_drv
+XDQP1   QP1    qp1e    qp1b    VDDA VSSA mahix_drv
+XDQP0   QP0    qp0e    qp0b    VDDA VSSA mahix_drv
+XDQN2   QN2    qn2e    qn2b    VDDA VSSA mahix_drv
+XDQN1   QN1    qn1e    qn1b    VDDA VSSA mahix_drv
+XDQN0   QN0    qn0e    qn0b    VDDA VSSA mahix_drv
+XDSTB   STROBE strobee strobeb VDDA VSSA mahix_drv
 
 * ------------------------------------------------------------------------------
 * SAR DAC and residue capacitor, P side
@@ -54,25 +54,25 @@ XCDN  topn cdbn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * Default gates (0.84 / 1.68): about 120 kOhm at 0.9 V in ss_cold, so the
 * 200 fF bit-2 plate has a 24 ns time constant. Their charge lands on driven or
 * floating bottom plates and never moves top-plate charge.
-XSP2I bp2 VINP  samp sampb VDDA VSSA mahix_tgate
-XSP2P bp2 VREFP qp2  qp2b  VDDA VSSA mahix_tgate
-XSP2N bp2 VREFN qn2  qn2b  VDDA VSSA mahix_tgate
-XSP1I bp1 VINP  samp sampb VDDA VSSA mahix_tgate
-XSP1P bp1 VREFP qp1  qp1b  VDDA VSSA mahix_tgate
-XSP1N bp1 VREFN qn1  qn1b  VDDA VSSA mahix_tgate
-XSP0I bp0 VINP  samp sampb VDDA VSSA mahix_tgate
-XSP0P bp0 VREFP qp0  qp0b  VDDA VSSA mahix_tgate
-XSP0N bp0 VREFN qn0  qn0b  VDDA VSSA mahix_tgate
+XSP2I bp2 VINP  sampe sampb VDDA VSSA mahix_tgate
+XSP2P bp2 VREFP qp2e  qp2b  VDDA VSSA mahix_tgate
+XSP2N bp2 VREFN qn2e  qn2b  VDDA VSSA mahix_tgate
+XSP1I bp1 VINP  sampe sampb VDDA VSSA mahix_tgate
+XSP1P bp1 VREFP qp1e  qp1b  VDDA VSSA mahix_tgate
+XSP1N bp1 VREFN qn1e  qn1b  VDDA VSSA mahix_tgate
+XSP0I bp0 VINP  sampe sampb VDDA VSSA mahix_tgate
+XSP0P bp0 VREFP qp0e  qp0b  VDDA VSSA mahix_tgate
+XSP0N bp0 VREFN qn0e  qn0b  VDDA VSSA mahix_tgate
 
-XSN2I bn2 VINN  samp sampb VDDA VSSA mahix_tgate
-XSN2P bn2 VREFN qp2  qp2b  VDDA VSSA mahix_tgate
-XSN2N bn2 VREFP qn2  qn2b  VDDA VSSA mahix_tgate
-XSN1I bn1 VINN  samp sampb VDDA VSSA mahix_tgate
-XSN1P bn1 VREFN qp1  qp1b  VDDA VSSA mahix_tgate
-XSN1N bn1 VREFP qn1  qn1b  VDDA VSSA mahix_tgate
-XSN0I bn0 VINN  samp sampb VDDA VSSA mahix_tgate
-XSN0P bn0 VREFN qp0  qp0b  VDDA VSSA mahix_tgate
-XSN0N bn0 VREFP qn0  qn0b  VDDA VSSA mahix_tgate
+XSN2I bn2 VINN  sampe sampb VDDA VSSA mahix_tgate
+XSN2P bn2 VREFN qp2e  qp2b  VDDA VSSA mahix_tgate
+XSN2N bn2 VREFP qn2e  qn2b  VDDA VSSA mahix_tgate
+XSN1I bn1 VINN  sampe sampb VDDA VSSA mahix_tgate
+XSN1P bn1 VREFN qp1e  qp1b  VDDA VSSA mahix_tgate
+XSN1N bn1 VREFP qn1e  qn1b  VDDA VSSA mahix_tgate
+XSN0I bn0 VINN  sampe sampb VDDA VSSA mahix_tgate
+XSN0P bn0 VREFN qp0e  qp0b  VDDA VSSA mahix_tgate
+XSN0N bn0 VREFP qn0e  qn0b  VDDA VSSA mahix_tgate
 
 * ------------------------------------------------------------------------------
 * Top-plate and residue switches
@@ -82,30 +82,30 @@ XSN0N bn0 VREFP qn0  qn0b  VDDA VSSA mahix_tgate
 * the worst case), so 3x minimum: 11 time constants. Its channel charge at
 * 3.5 follows Va and shows as a Va gain error of about 0.4 %, the largest
 * residue term at tt, so it is no wider.
-XSTP topp AOUTP topen topenb VDDA VSSA mahix_tgate wn=1.26 wp=2.52
-XSTN topn AOUTN topen topenb VDDA VSSA mahix_tgate wn=1.26 wp=2.52
+XSTP topp AOUTP topene topenb VDDA VSSA mahix_tgate wn=1.26 wp=2.52
+XSTN topn AOUTN topene topenb VDDA VSSA mahix_tgate wn=1.26 wp=2.52
 
 * Plate B to the adder summing nodes. It sits inside the adder's ph2 loop in
 * series with Cd, so 4x minimum (60 kOhm at mid-rail, ss_cold) keeps its pole
 * with Cd above 50 MHz. Its charge at 3.5 is cleared when plate B goes to VCM.
-XSGP cdbp SUMP cdvg cdvgb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
-XSGN cdbn SUMN cdvg cdvgb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
+XSGP cdbp SUMP cdvge cdvgb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
+XSGN cdbn SUMN cdvge cdvgb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 
 * Hold switch. The last SAR step kicks plate B by about 0.1 V through Cd, and
 * it must be back at VCM within 0.1 mV 60 ns later, at ss_cold and mid-rail:
 * 2x minimum (120 kOhm, 5 ns). Its charge at the hold is common to both sides;
 * the mismatch of the pair is what reaches the residue (+-0.6 mV in the first
 * two draws, growing with the square root of the width), so it is no wider.
-XSCP cdbp VCM cdvcm cdvcmb VDDA VSSA mahix_tgate wn=0.84 wp=1.68
-XSCN cdbn VCM cdvcm cdvcmb VDDA VSSA mahix_tgate wn=0.84 wp=1.68
+XSCP cdbp VCM cdvcme cdvcmb VDDA VSSA mahix_tgate wn=0.84 wp=1.68
+XSCN cdbn VCM cdvcme cdvcmb VDDA VSSA mahix_tgate wn=0.84 wp=1.68
 
 * residue reset, used in reset cycles only
-XSRP topp cdbp cdrst cdrstb VDDA VSSA mahix_tgate wn=0.42 wp=0.84
-XSRN topn cdbn cdrst cdrstb VDDA VSSA mahix_tgate wn=0.42 wp=0.84
+XSRP topp cdbp cdrste cdrstb VDDA VSSA mahix_tgate wn=0.42 wp=0.84
+XSRN topn cdbn cdrste cdrstb VDDA VSSA mahix_tgate wn=0.42 wp=0.84
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-XCMP topp topn strobe CMP VDDA VSSA mahix_comparator
+XCMP topp topn strobee CMP VDDA VSSA mahix_comparator
 
 .ends mahix_quantizer

@@ -20,9 +20,9 @@ Rcm   vcm_s   vcm   50
 * ------------------------------------------------------------------------------
 * Cycle 0 calibrates at x = Va = 0. Cycles 1 to 8 sit in the middle of codes
 * 0 to 7, so every code is chosen whatever the offset. Cycles 9 to 15 lie 2 mV
-* above D1, below D2, above D3 and so on. Va = 0.86 (x - u), the measured
-* gamma, and |x|, |Va| <= 0.45 V. Values change at tick 0.5, after the
-* residue has been read.
+* above D1, below D2, above D3 and so on. Va = 0.736 (x - u), with gamma of the
+* extracted core at tt, and |x|, |Va| <= 0.45 V. Values change at tick 0.5,
+* after the residue has been read.
 Vinp  vinp_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 0.70000 1982.59375n 0.70000 1983.59375n 0.75000 2944.09375n 0.75000
 + 2945.09375n 0.95000 3905.59375n 0.95000 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 1.07500 5828.59375n 1.07500
@@ -44,20 +44,20 @@ Rinn  vinn_s vinn 1k
 
 * adder outputs, through the adder's output resistance
 Vap   vap_s 0 PWL(
-+ 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 1.05971 1982.59375n 1.05971 1983.59375n 0.99214 2944.09375n 0.99214
-+ 2945.09375n 1.05357 3905.59375n 1.05357 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.93993 5828.59375n 0.93993
-+ 5829.59375n 0.76486 6790.09375n 0.76486 6791.09375n 0.76179 7751.59375n 0.76179 7752.59375n 0.69360 8713.09375n 0.69360
-+ 8714.09375n 0.98207 9674.59375n 0.98207 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 1.04043 11597.59375n 1.04043
-+ 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 0.77628 13520.59375n 0.77628 13521.59375n 0.81793 14482.09375n 0.81793
-+ 14483.09375n 0.68414
++ 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 1.03668 1982.59375n 1.03668 1983.59375n 0.97885 2944.09375n 0.97885
++ 2945.09375n 1.03143 3905.59375n 1.03143 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.93417 5828.59375n 0.93417
++ 5829.59375n 0.78435 6790.09375n 0.78435 6791.09375n 0.78172 7751.59375n 0.78172 7752.59375n 0.72336 8713.09375n 0.72336
++ 8714.09375n 0.97024 9674.59375n 0.97024 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 1.02018 11597.59375n 1.02018
++ 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 0.79412 13520.59375n 0.79412 13521.59375n 0.82976 14482.09375n 0.82976
++ 14483.09375n 0.71526
 + )
 Van   van_s 0 PWL(
-+ 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 0.74029 1982.59375n 0.74029 1983.59375n 0.80786 2944.09375n 0.80786
-+ 2945.09375n 0.74643 3905.59375n 0.74643 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.86007 5828.59375n 0.86007
-+ 5829.59375n 1.03514 6790.09375n 1.03514 6791.09375n 1.03821 7751.59375n 1.03821 7752.59375n 1.10640 8713.09375n 1.10640
-+ 8714.09375n 0.81793 9674.59375n 0.81793 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 0.75957 11597.59375n 0.75957
-+ 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 1.02372 13520.59375n 1.02372 13521.59375n 0.98207 14482.09375n 0.98207
-+ 14483.09375n 1.11586
++ 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 0.76332 1982.59375n 0.76332 1983.59375n 0.82115 2944.09375n 0.82115
++ 2945.09375n 0.76857 3905.59375n 0.76857 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.86583 5828.59375n 0.86583
++ 5829.59375n 1.01565 6790.09375n 1.01565 6791.09375n 1.01828 7751.59375n 1.01828 7752.59375n 1.07664 8713.09375n 1.07664
++ 8714.09375n 0.82976 9674.59375n 0.82976 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 0.77982 11597.59375n 0.77982
++ 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 1.00588 13520.59375n 1.00588 13521.59375n 0.97024 14482.09375n 0.97024
++ 14483.09375n 1.08474
 + )
 Rap   vap_s aoutp 3k
 Ran   van_s aoutn 3k

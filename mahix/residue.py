@@ -232,7 +232,11 @@ def measure(record):
 
     gamma, unit_dev = calibrate(calibration[0])
 
+    # A code that misses the floor of u is kept and counted: its held residue
+    # is still judged against the level it chose, so a wrong DAC level shows
+    # in the figure instead of stopping the measurement.
     rows = []
+    misses = 0
     for cycle in converted:
         code = cycle.code(READ_CODE)
         check_decisions(cycle, code)
@@ -242,8 +246,7 @@ def measure(record):
         x = cycle.at("vinp", READ_X) - cycle.at("vinn", READ_X)
         u = x - va / gamma
         if threshold_distance(u, vref) > DECISION_MARGIN and code != quantize(u, vref):
-            raise ResidueError(f"cycle at {cycle.start * 1e9:.1f} ns chose code {code} "
-                               f"for u = {u:.4f} V, floor code {quantize(u, vref)}")
+            misses += 1
         error = cycle.residue() - (va + gamma * (target - x))
         rows.append((cycle.start, code, u, error))
     codes = {row[1] for row in rows}
@@ -255,6 +258,7 @@ def measure(record):
         "gamma":      gamma,
         "unit_dev":   unit_dev,
         "rows":       rows,
+        "misses":     misses,
         "worst":      float(np.max(np.abs(errors))),
         "systematic": float(np.mean(errors)),
         "random":     float(np.max(np.abs(errors - np.mean(errors)))),
@@ -270,6 +274,7 @@ def report(result):
         print(f"cycle {start * 1e9:9.1f} ns  code {code}  u {u:+.4f} V  error {error * 1e3:+.3f} mV")
     print(f"gamma = {result['gamma']:.5f}")
     print(f"residue_cycles = {len(result['rows'])}")
+    print(f"floor_misses = {result['misses']}")
     print(f"residue_error_mv = {result['worst'] * 1e3:.4f}")
     print(f"residue_sys_mv = {result['systematic'] * 1e3:.4f}")
     print(f"residue_rand_mv = {result['random'] * 1e3:.4f}")

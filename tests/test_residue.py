@@ -178,7 +178,7 @@ def test_unit_deviation():
     assert result["unit_dev"] == pytest.approx(600 * 0.01 / 7.01, rel=1e-3)
 
 
-def test_wrong_decision_fails():
+def test_wrong_decision_is_counted_and_judged():
     conversions = every_code()
     record = build(conversions)
     # mirror the input of the code-5 cycle, so its code no longer fits x
@@ -186,8 +186,14 @@ def test_wrong_decision_fails():
     window = (record["time"] > cycle * CYCLE + 0.6 * TICK) & (record["time"] < (cycle + 1) * CYCLE)
     record["vinp"][window], record["vinn"][window] = (record["vinn"][window].copy(),
                                                       record["vinp"][window].copy())
-    with pytest.raises(residue.ResidueError, match="chose code"):
-        residue.measure(record)
+    result = residue.measure(record)
+    x = level(5) + 0.12
+    assert result["misses"] == 1
+    assert result["worst"] == pytest.approx(2 * 0.875 * x, rel=1e-3)
+
+
+def test_ideal_record_has_no_misses():
+    assert residue.measure(build(every_code()))["misses"] == 0
 
 
 def test_decision_against_top_plates_fails():
