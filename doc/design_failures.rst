@@ -5,10 +5,11 @@ MAHIX design failures
 1 Notes
 =======
 
-Each failure met while designing MAHIX is kept below with its cause and fix. Every
-figure here comes from the schematic, none from the model or an extracted layout. Where a
-note names a bench, the figure is from a ``signoff sim`` run of it. The others (2.1, 2.4,
-2.6 and 3.6) come from scratch decks of the one block, with the same kit models.
+Each failure met while designing MAHIX is kept below with its cause and fix. The figures
+of sections 2 to 4 come from the schematic, and those of section 5 from the extracted
+quantizer core. None comes from the model. Where a note names a bench, the figure is from
+a ``signoff sim`` run of it. The others (2.1, 2.4, 2.6 and 3.6) come from scratch decks of
+the one block, with the same kit models.
 
 2 Bias and OTAs
 ===============
@@ -19,8 +20,7 @@ The folding sources gave a third of their design current, and the folding node f
 0.04 V. The kit's narrow-width effect changes the current density of a PMOS by a factor
 of three between W = 0.7 um and W = 12 um, so mirrors scaled by width do not mirror. Each
 mirror is now built from one unit device (NMOS W = 0.5 L = 2, PMOS W = 0.7 L = 2), with
-``m`` for the ratio. Copies made with ``m`` share one mismatch draw, so the mismatch of
-these mirrors is not simulated. No row depends on it.
+``m`` for the ratio and ``mult`` equal to ``m`` (2.7).
 
 2.2 Gmin against the operating-point holds
 ------------------------------------------
@@ -47,6 +47,38 @@ input and reset switches to wn = 4, and the CMFB preset switches to wn = 6.
 The holds on the adder's small summing node form a 10 kHz high-pass, so its ph2 loop gain
 falls below 1 at 10 Hz. ``mahix/loopgain.py`` searches for the crossover above the peak
 of the loop gain.
+
+2.6 Bias mirror at low drain voltage
+------------------------------------
+The ``startup`` bench failed at ss_hot because the VBPC branch settled at 374 nA
+against its design 400 nA. The PMOS cascode diode holds the mirror's drain near 0.3 V
+at ss, against 0.6 V on the reference diode, and an L = 2 um mirror loses 6 to 10 % of
+current to that difference. The reference diode and its two mirrors are now L = 8 um,
+which keeps every branch within 2 % at tt, ss_cold, ss_hot and ff_cold in an
+operating-point check of the cell alone.
+
+2.7 Mismatch of copies made with m
+---------------------------------
+A device copied with ``m`` alone kept ``mult`` at 1, and the kit divides its one mismatch
+draw by sqrt(l w mult), so the draw had a single unit's sigma. For the 76-unit integrator
+tail that is 8.7 times too large. Every such device now carries ``mult`` equal to ``m``.
+In ``ota_int_offset`` (20 samples at tt, schematic) the integrator OTA's input-referred
+offset fell from 12.5 mV to 4.8 mV sigma, and its worst from 25.7 mV to 8.0 mV. The
+combined kit model of the MIM capacitor takes ``mult`` and ignores ``MF``, so a composite
+MIM must also be written ``m=N mult=N``. None is used in the IP.
+
+2.8 Adder settling
+------------------
+In ``adc_dc`` Va was still moving at tick 3.5, with a time constant near 60 ns, about
+1 % short on Va of 100 to 300 mV. ``ota_add_loop`` now holds one ph2 for 1 us and prints
+``settle_error_pct``, the unsettled fraction of Va on the top plates at the opening, with
+the quantizer core itself as the load (extracted, since the core is drawn). With a
+schematic model of the core as load, the first-cut adder read 0.51 % at ss_hot. The
+drawn core's top-plate wiring slowed it further. An adder with currents and widths 1.25
+times the first cut read 0.32 % at tt and 0.60 % at ss_cold on the drawn core. At 1.5
+times (2.6 uA in each input device, 11 uA static) it reads 0.12 % at tt, 0.29 % at
+ss_cold, 0.32 % at ss_hot and 0.05 % at ff_cold, and the ss_cold differential margin is
+59.8 deg.
 
 3 Quantizer core
 ================
@@ -97,6 +129,16 @@ A floating tail between strobes left history-dependent charge on the top plates.
 is precharged to VDDA between strobes, which took 0.2 mV off the residue error at
 ss_cold.
 
+3.8 Driver inputs tied to their outputs
+---------------------------------------
+The core's inner enable nets carried the names of its ports in lower case (``SAMP`` and
+``samp``, ``STROBE`` and ``strobe``, and so on). SPICE names ignore case, so each of the
+twelve drivers had its input tied to its own output, and every switch gate and the
+comparator clock were driven straight from the bench. LVS of the drawn core found it, with
+12 nets fewer in the schematic than in the layout. The inner nets are now named with an
+``e`` suffix (``sampe``, ``strobee``), as in the other blocks. The residue error at tt with
+nominal devices went from 1.79 mV to 1.40 mV on the schematic (``quantizer_residue``).
+
 4 Sequencer and top level
 =========================
 
@@ -121,11 +163,47 @@ about 450 BSIM4 devices. KLU, Gear integration, a digital clock oscillator and d
 bypass gave no useful gain, and relaxed event tolerances gave wrong decisions (4.1).
 The budget stays unmet and is listed in ``signoff/pending``.
 
-2.6 Bias mirror at low drain voltage
-------------------------------------
-The ``startup`` bench failed at ss_hot because the VBPC branch settled at 374 nA
-against its design 400 nA. The PMOS cascode diode holds the mirror's drain near 0.3 V
-at ss, against 0.6 V on the reference diode, and an L = 2 um mirror loses 6 to 10 % of
-current to that difference. The reference diode and its two mirrors are now L = 8 um,
-which keeps every branch within 2 % at tt, ss_cold, ss_hot and ff_cold in an
-operating-point check of the cell alone.
+5 Quantizer core layout
+=======================
+
+The figures below come from ``quantizer_residue`` runs on the core extracted from
+``layout/mahix_quantizer.py`` (C only), at tt with nominal devices unless a note says
+otherwise.
+
+5.1 Long switch driver lines
+----------------------------
+With every driver at the ends of the device row, the ``topen`` enable lines carried 85 fF.
+The top-plate switch edges slowed, and the Va gain error of the residue rose to 4.4 mV.
+The drivers of ``topen``, ``cdvg`` and ``cdvcm`` were moved beside the comparator, which
+brought the code- and Va-dependent part of the error from 3.4 mV to 1.6 mV.
+
+5.2 Unequal comparator loads
+----------------------------
+The comparator's inner nodes were first routed on adjacent long tracks, so ``dip`` and
+``din``, and ``outp`` and ``outn``, carried unequal loads. In a 20-sample mismatch run one
+sample made a wrong decision with 52.8 mV on the top plates, and two others gave 7.47 and
+7.18 mV. The comparator is now placed mirrored about the array axis, with static tracks
+between its nodes. The same run then gave 1.8 to 6.4 mV.
+
+5.3 One-sided couplings to plate B
+----------------------------------
+Driver input drops crossed the top-plate and plate-B tracks of one side only, and some
+control lines crossed only the P-side plate-B drops. One plate B was kicked at the
+release, an offset of -2.4 mV in the residue. The input tracks now run lowest, and those
+control tracks extend equally both ways. The offset fell to -0.09 mV, and the 20-sample
+run at tt gave 1.99 to 4.68 mV.
+
+5.4 Plate B beside the other side's bottom plates
+-------------------------------------------------
+In the first drawn core, the plate-B riser of each side ran between two bottom-plate
+risers of the other side (``cdbp`` beside ``bn0`` and ``bn1``, 5.7 fF, and the mirror).
+Plate B floats from the hold at tick 8.0 until it joins the summing node, and at tick 0.5
+those bottom plates step from their code to VIN, so each conversion returned a residue
+off by a charge that follows x and the code. ``adc_dc`` on the extracted core gave a DC
+error of 0.58 % at tt and 0.8 of full scale, 0.44 % at -0.9 and 0.42 % at ff_cold,
+against 0.016 % on the schematic. The same run with only those six coupling capacitors
+removed from the extracted netlist gave 0.016 % again. Each plate-B riser now runs
+between two VCM shields, which take its coupling to VCM (13.9 fF) and leave none to a
+bottom plate above 0.1 fF. ``adc_dc`` then gave 0.038 % at tt and 0.8 of full scale and
+0.060 % at ff_cold and -0.9. The residue bench does not see this error, because it reads
+Cd before the bottom plates return to VIN.
