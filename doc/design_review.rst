@@ -122,3 +122,61 @@ The findings are listed below in the order they were raised.
        change only at its rising edge.
      - Every ``adc_dc`` row converts after a switch from the opposite full scale, stepped
        at the rising edge of ``rstwin`` as the sequencer gives it in the deck.
+
+3 Findings on the first converter
+=================================
+
+The first converter on transistors was reviewed in the same way, with its netlists,
+benches and clean-clone CI run. Cases D1 and D2 come from that review. D3 to D5 were found
+when the quantizer core was drawn and simulated extracted. Unlike section 2, the figures
+below come from simulations, each named in ``doc/design_failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - moderate
+     - Devices copied with ``m`` kept ``mult`` at 1, so one draw with a single unit's
+       sigma moved all copies. The integrator OTA offset read 12.5 mV sigma over 20
+       samples, against 4.8 mV for the real device.
+     - ``mult`` equal to ``m`` on every copied device.
+     - ``ota_int_offset``, the stretch row of the same name (20 samples at tt).
+       Failure note 2.7.
+   * - D2
+     - moderate
+     - Va was still moving at the top-plate opening, about 1 % short, which returns the
+       residue as (1 - eps)E and moves the second zero of the NTF off DC. The DC rows at
+       OSR 32 cannot resolve it.
+     - Adder OTA at 1.5 times its first-cut currents and widths.
+     - Project row ``adder_settling`` (at most 0.5 %, every corner) of ``ota_add_loop``,
+       which loads the adder with the quantizer core itself. Failure note 2.8.
+   * - D3
+     - serious
+     - The quantizer core's inner enable nets had the ports' names in lower case, so
+       every switch driver had its input tied to its output in ngspice.
+     - Inner nets renamed.
+     - LVS of ``mahix_quantizer`` in ``signoff/mahix_quantizer.toml``. Failure note 3.8.
+   * - D4
+     - serious
+     - Plate B of each side ran beside two bottom-plate risers of the other side, and
+       took a signal-dependent charge when those plates returned to VIN. DC error 0.58 %
+       at tt on the extracted core.
+     - VCM shields on both sides of each plate-B riser.
+     - ``adc_dc`` rows, which simulate the extracted core. The residue bench reads Cd
+       before the bottom plates move and cannot see it. Failure note 5.4.
+   * - D5
+     - minor
+     - The drawn top plates carry about 76 fF, so gamma falls from 0.86 to 0.72 to
+       0.75 and, with 4 fF between top plate and plate B, c = (C2/Cd)(7Cu/CI)/gamma is
+       1.09 to 1.11, at the plan's bound of 1.1. The residue bench's inputs near the
+       thresholds, set for gamma = 0.86, were off their thresholds by up to 85 mV.
+     - No trim of C2 or CI yet, since the DC rows hold. The residue bench inputs follow
+       the extracted gamma of 0.736 at tt.
+     - ``quantizer_residue`` prints gamma at every corner. The loop model will take the
+       measured gamma and c.
