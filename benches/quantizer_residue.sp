@@ -19,7 +19,8 @@ Rcm   vcm_s   vcm   50
 * Test inputs, one per modulator cycle
 * ------------------------------------------------------------------------------
 * Cycle 0 calibrates at x = Va = 0. Cycles 1 to 8 sit in the middle of codes
-* 0 to 7, so every code is chosen whatever the offset. Cycles 9 to 15 lie 2 mV
+* 0 to 7, so every code is chosen whatever the offset. Code 7 sits at u = 1.0 V,
+* which stays inside it for gamma from 0.7 to 0.86. Cycles 9 to 15 lie 2 mV
 * above D1, below D2, above D3 and so on. Va = 0.736 (x - u), with gamma of the
 * extracted core at tt, and |x|, |Va| <= 0.45 V. Values change at tick 0.5,
 * after the residue has been read.
@@ -46,7 +47,7 @@ Rinn  vinn_s vinn 1k
 Vap   vap_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 1.03668 1982.59375n 1.03668 1983.59375n 0.97885 2944.09375n 0.97885
 + 2945.09375n 1.03143 3905.59375n 1.03143 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.93417 5828.59375n 0.93417
-+ 5829.59375n 0.78435 6790.09375n 0.78435 6791.09375n 0.78172 7751.59375n 0.78172 7752.59375n 0.72336 8713.09375n 0.72336
++ 5829.59375n 0.78435 6790.09375n 0.78435 6791.09375n 0.78172 7751.59375n 0.78172 7752.59375n 0.69750 8713.09375n 0.69750
 + 8714.09375n 0.97024 9674.59375n 0.97024 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 1.02018 11597.59375n 1.02018
 + 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 0.79412 13520.59375n 0.79412 13521.59375n 0.82976 14482.09375n 0.82976
 + 14483.09375n 0.71526
@@ -54,7 +55,7 @@ Vap   vap_s 0 PWL(
 Van   van_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 0.76332 1982.59375n 0.76332 1983.59375n 0.82115 2944.09375n 0.82115
 + 2945.09375n 0.76857 3905.59375n 0.76857 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.86583 5828.59375n 0.86583
-+ 5829.59375n 1.01565 6790.09375n 1.01565 6791.09375n 1.01828 7751.59375n 1.01828 7752.59375n 1.07664 8713.09375n 1.07664
++ 5829.59375n 1.01565 6790.09375n 1.01565 6791.09375n 1.01828 7751.59375n 1.01828 7752.59375n 1.10250 8713.09375n 1.10250
 + 8714.09375n 0.82976 9674.59375n 0.82976 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 0.77982 11597.59375n 0.77982
 + 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 1.00588 13520.59375n 1.00588 13521.59375n 0.97024 14482.09375n 0.97024
 + 14483.09375n 1.08474
