@@ -20,6 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mahix.waveforms import read_table
+
 PHASES = ("ph1", "ph2")
 LOOPS = ("dm", "cm")
 COLUMNS = 12
@@ -37,18 +39,7 @@ class LoopDataError(Exception):
 
 def read_run(path):
     """Frequency and the complex vectors vx, ip, vo, vi of one AC run."""
-    path = Path(path)
-    if not path.exists():
-        raise LoopDataError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise LoopDataError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 10 or data.shape[1] != COLUMNS:
-        raise LoopDataError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, "
-                            f"expected at least 10 rows of {COLUMNS}")
-    if not np.all(np.isfinite(data)):
-        raise LoopDataError(f"{path} holds values that are not finite")
+    data = read_table(path, COLUMNS, LoopDataError)
     freq = data[:, 0]
     for column in (3, 6, 9):
         if not np.allclose(data[:, column], freq):

@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mahix.waveforms import read_table
+
 PATTERN = "settle_*.dat"
 COLUMNS = 4
 CHECK_BEFORE_END_S = 250e-9
@@ -33,18 +35,7 @@ class SettlingDataError(Exception):
 
 def read_step(path):
     """Time since the opening and Va of one held run."""
-    path = Path(path)
-    if not path.exists():
-        raise SettlingDataError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SettlingDataError(f"{path} is garbled: {error}") from None
-    if data.shape[0] < 10 or data.shape[1] != COLUMNS:
-        raise SettlingDataError(f"{path} has {data.shape[0]} rows of {data.shape[1]} "
-                                f"columns, expected at least 10 rows of {COLUMNS}")
-    if not np.all(np.isfinite(data)):
-        raise SettlingDataError(f"{path} holds values that are not finite")
+    data = read_table(path, COLUMNS, SettlingDataError)
     if not np.allclose(data[:, 0], data[:, 2]):
         raise SettlingDataError(f"{path} has inconsistent time columns")
     since, va = data[:, 1], data[:, 3]

@@ -38,6 +38,26 @@ def read_waveforms(path, required):
     return waves
 
 
+def read_table(path, columns, error):
+    """Rows of a headerless wrdata file with exactly columns values each.
+
+    Every fault is raised as the caller's own error class.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise error(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as failure:
+        raise error(f"{path} is garbled: {failure}") from None
+    if data.shape[0] < 10 or data.shape[1] != columns:
+        raise error(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, "
+                    f"expected at least 10 rows of {columns}")
+    if not np.all(np.isfinite(data)):
+        raise error(f"{path} holds values that are not finite")
+    return data
+
+
 def crossings(time, value, threshold, rising):
     """Interpolated times where value crosses threshold in one direction."""
     above = value > threshold
