@@ -155,7 +155,9 @@ below come from simulations, each named in ``doc/design_failures.rst``.
        OSR 32 cannot resolve it.
      - Adder OTA at 1.5 times its first-cut currents and widths.
      - Project row ``adder_settling`` (at most 0.5 %, every corner) of ``ota_add_loop``,
-       which loads the adder with the quantizer core itself. Failure note 2.8.
+       which loads the adder with the quantizer core itself. Inside the converter the
+       error is still several times larger, which stands open in ``signoff/pending``.
+       Failure note 2.8.
    * - D3
      - serious
      - The quantizer core's inner enable nets had the ports' names in lower case, so

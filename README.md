@@ -38,57 +38,118 @@ The cells are listed below, one hand-written SPICE subcircuit a file in `analog/
 | mahix_adc | top level |
 | mahix_seq | SystemVerilog sequencer, run in ngspice through d_cosim under Icarus |
 
+The quantizer core (`mahix_quantizer` with its comparator, switches and drivers) is drawn
+by `layout/mahix_quantizer.py` and simulated extracted in every run of the converter
+(section 3). The other blocks are simulated as schematics, with their estimated wire loads.
+
 ## 2 Results
 
 The figures below are the worst over the corners and mismatch samples that each row names.
-They come from the `signoff run signoff/mahix.toml` inside `.ci/run` on a clean clone of
-commit fa93748, on the schematic, since no layout is extracted yet. The corners are tt
-(1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C).
+They come from `.ci/run` on a clean clone of commit 506b03a, which ran `signoff run` on
+`signoff/mahix.toml` and `signoff/mahix_quantizer.toml`. The quantizer core is simulated
+as extracted from its layout (C only) in every row, and the other blocks as schematics.
+The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C) and ff_cold
+(1.9 V, 0 C).
 
 | Row | Limit | Figure | At | Source |
 |---|---|---|---|---|
-| dc_error_typ, DC error, OSR 32, three points | ≤ 0.15 % of span | 0.0162 % | tt, vin_fs 0.8 | schematic |
-| dc_error_corners, DC error, OSR 32, two points | ≤ 0.4 % of span | 0.0379 % | ff_cold, vin_fs 0.8 | schematic |
-| power, analog with reference charge | ≤ 90 uW | 49.9 uW | tt, vin_fs 0.1 | schematic |
+| dc_error_typ, DC error, OSR 32, three points | ≤ 0.15 % of span | 0.0379 % | tt, vin_fs 0.8 | extracted core |
+| dc_error_corners, DC error, OSR 32, two points | ≤ 0.4 % of span | 0.0595 % | ff_cold, vin_fs -0.9 | extracted core |
+| power, analog with reference charge | ≤ 90 uW | 63.7 uW | tt, vin_fs -0.9 | extracted core |
 | pm_int_dm, integrator OTA, differential | ≥ 55 deg | 80.6 deg | ss_cold | schematic |
 | pm_int_cm, integrator OTA, CMFB | ≥ 55 deg | 78.4 deg | ss_hot | schematic |
-| pm_add_dm, adder OTA, differential | ≥ 55 deg | 71.6 deg | ss_cold | schematic |
-| pm_add_cm, adder OTA, CMFB | ≥ 55 deg | 84.4 deg | ff_cold | schematic |
-| startup, ready after the supply ramp | ≤ 20 us | 2.16 us | ss_cold | schematic |
-| startup_cm_offset, common modes at 60 us | ≤ 20 mV | 8.4 mV | ss_cold | schematic |
-| startup_bias_error, bias currents at 60 us | ≤ 5 % | 1.6 % | ss_cold | schematic |
-| residue_error, 20 mismatch samples a corner | ≤ 6 mV | 3.03 mV | ff_cold | schematic |
-| unit_cap_spread, SAR unit capacitors | stretch, no limit | 0.055 % sigma | tt | schematic |
+| pm_add_dm, adder OTA, differential | ≥ 55 deg | 59.8 deg | ss_cold | extracted core as load |
+| pm_add_cm, adder OTA, CMFB | ≥ 55 deg | 84.6 deg | ff_cold | extracted core as load |
+| startup, ready after the supply ramp | ≤ 20 us | 2.16 us | ss_cold | extracted core |
+| startup_cm_offset, common modes at 60 us | ≤ 20 mV | 8.4 mV | ss_cold | extracted core |
+| startup_bias_error, bias currents at 60 us | ≤ 5 % | 1.6 % | ss_cold | extracted core |
+| adder_settling, Va at the top-plate opening | ≤ 0.5 % | 0.32 % | ss_hot | extracted core as load |
+| residue_error, 20 mismatch samples a corner | ≤ 6 mV | 5.57 mV | ss_cold, sample 13 | extracted |
+| unit_cap_spread, SAR unit capacitors | stretch, no limit | 0.058 % sigma | tt | extracted |
+| ota_int_offset, integrator OTA offset | stretch, no limit | 4.76 mV sigma | tt | schematic |
+| mahix_quantizer residue_error, nominal devices | ≤ 6 mV | 1.91 mV | ff_cold | extracted |
 
-The residue row is written for the extracted quantizer core, and is met here on the
-schematic only. The model rows (SNDR and agreement) and the sequencer's own bench and flow
-rows are not built yet. They stand in `signoff/pending` with every other open item, so the
-sign-off ends SIGNOFF OPEN, never SIGNOFF PASS, until they are done.
+The rows startup_cm_offset, startup_bias_error, adder_settling and ota_int_offset are the
+project's own, and so is the last row, which `signoff/mahix_quantizer.toml` holds on the
+core alone. The others are the specification's. The residue error of the
+80 samples averages 2.7 to 3.1 mV at each corner, and its worst case at ss_cold leaves
+0.43 mV of margin. Inside the converter the adder leaves several times the settling error
+that its bench row shows, a gap whose cause is not found yet (`adder_settling_converter`
+in `signoff/pending`). The model rows (SNDR and agreement) and the sequencer's own bench and
+flow rows are not built yet. They stand in `signoff/pending` with every other open item,
+so the sign-off of `mahix` ends SIGNOFF OPEN, never SIGNOFF PASS, until they are done. The
+core's own configuration ends SIGNOFF PASS.
 
-The same run applies the planted fault `tests/faults/quantizer_extra_unit.patch`, a copied
-line that adds a third unit to one bit-1 capacitor of the quantizer core. It raises the
-residue error to 72.6 mV in all 80 samples, so the residue row catches it.
+The same run applies two planted faults. `tests/faults/quantizer_bit1_unit_on_bit2.patch`
+wires one P-side bit-1 unit to the bit-2 plate in both the netlist and the layout, so LVS
+still matches. The residue error rises to 91 to 100 mV in all 80 samples, and the residue
+row catches it. `tests/faults/layout_bit1_to_bit2.patch` makes the same slip in the layout
+alone, and LVS reports the bit-1 and bit-2 capacitors of the P side as 25 and 125 um²
+against 50 and 100 um².
 
-## 3 Set-up and use
+## 3 Quantizer core layout
+
+The quantizer core is drawn by one gdstk script, `layout/mahix_quantizer.py`, which
+`make layout` (and so `make build`) runs to write `build/gds/mahix_quantizer.gds`. The
+sixteen Cq units (5 × 5 µm cap_mim_m3_1) of both sides form a common-centroid 4 × 4 array,
+P and N units on a checkerboard, with each bit and Cd centred on the array and the N side
+the mirror image of the P side. A ring of twenty dummy units, both plates on VSSA,
+surrounds it. Each bottom plate leaves the array on its own met3 riser, and each plate-B
+riser runs between two VCM shields. Every unit has one P top-plate wire along its top edge
+and one N wire along its bottom edge, so both sides see the same coupling. The switches,
+their drivers and the comparator stand in one mirrored row under a channel of met2 tracks,
+with the comparator's tail device on the array's axis.
+
+![Quantizer core](doc/mahix_quantizer.png)
+
+The drawn core is summarised below. The figures come from the run of section 2 and from
+the netlist that it extracted, C only.
+
+| Item | Figure |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no error |
+| LVS, Magic and netgen | match, 139 devices and 24 ports |
+| Size | 235 × 77 µm, 18 072 µm² |
+| Wiring capacitance | 1 529 fF in all |
+| Top plates, topp and topn | 76 and 77 fF, 19 fF of it between the two |
+| Plate B, cdbp and cdbn | 36 fF each, 14 fF of it to the VCM shields |
+| gamma (extracted, schematic) | 0.715 to 0.748, 0.858 to 0.862 |
+
+The top-plate wiring lowers gamma, which raises the loop coefficient c to about 1.1
+(`doc/design_review.rst`, D5). The residue error with nominal devices is listed below for
+both views. It comes from `signoff sim signoff/mahix.toml quantizer_residue --samples 0`,
+with and without `--schematic`, on commit 03b6021.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 1.30 mV | 1.77 mV |
+| ss_cold | 1.19 mV | 1.89 mV |
+| ss_hot | 1.14 mV | 1.84 mV |
+| ff_cold | 1.59 mV | 1.91 mV |
+
+## 4 Set-up and use
 
 MAHIX needs `signoff`, the project's sign-off tool, together with ngspice 45 with XSPICE
-and d_cosim, Icarus Verilog, GNU make, Python 3.11 and the SKY130 kit under `$PDK_ROOT`.
-Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything which failed stands in `signoff/pending`.
+and d_cosim, Icarus Verilog, GNU make, Magic, netgen, KLayout, Python 3.11 and the SKY130
+kit under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
 
 On a fresh machine two commands do the whole set-up.
 
 ```
 make sim     # one OSR 32 conversion at typical on transistors: codes, decimated value, error
-make test    # builds the gm/ID tables and the sequencer, then runs the tests
+make test    # builds the gm/ID tables, the sequencer and the core's GDS, then runs the tests
 ```
 
-`make sim VIN_FS=-0.9` converts another input. `make signoff` runs the whole sign-off, and
-`.ci/run` installs what it needs, runs `make test`, runs `signoff run signoff/mahix.toml` and
-prints `signoff/pending`. The Python packages are numpy, scipy, pytest and matplotlib
-(`requirements.txt`).
+`make sim VIN_FS=-0.9` converts another input. `make layout` draws the quantizer core,
+`make layout-plot` redraws its picture in `doc/`, and `make crossings` runs the crossings
+outside CI (`doc/crossings.rst`). `make signoff` runs the converter's sign-off, and
+`.ci/run` installs what it needs, runs `make test`, runs `signoff run` on every
+configuration in `signoff/` and prints `signoff/pending`. The Python packages are numpy,
+scipy, pytest, matplotlib and gdstk (`requirements.txt`). The picture script uses the
+klayout module (`pip install klayout`).
 
-## 4 Control and timing
+## 5 Control and timing
 
 The sequencer takes the 8.32 MHz clock, an active-low reset, the OSR pin (low for 32, high
 for 128) and the comparator decision. It drives the control bus of the analog blocks
@@ -105,21 +166,25 @@ frame mark would already have been sampled for cycle 1, which costs 2/(M + 1) of
 channel difference. While rst_n is low both OTAs hold their CMFB capacitors preset, so the
 first conversion after power-up starts from the design common mode.
 
-## 5 Run times
+## 6 Run times
 
-CPU times were read from the ngspice processes of single runs on this 8-core machine while
-other runs shared it, so they vary by about 25 %. The plan allows 5 CPU minutes for a
+The CPU times below come from one run of each testbench at tt on commit cc965fe, read from
+the ngspice processes every 2 s. The runs went together, at most five at a time on the
+8-core machine, with nothing else running. The plan allows 12 CPU minutes for a
 whole-converter run and 15 s for a residue run.
 
 | Run | CPU time |
 |---|---|
-| adc_dc, one OSR 32 conversion after another (66.4 us) | 7 to 11 min |
-| startup (60 us) | about 8 min |
-| quantizer_residue, 16 cycles | about 12 s |
-| ota_int_loop | 40 to 95 s |
-| ota_add_loop | 20 to 40 s |
+| adc_dc, one OSR 32 conversion after another (66.4 us), extracted core | 556 s (9.3 min) |
+| startup (60 us), extracted core | 490 s (8.2 min) |
+| quantizer_residue, 16 cycles, extracted core, 20 samples | 16 to 25 s |
+| ota_int_loop | 39 s |
+| ota_add_loop, with the extracted core as load | 98 s |
+| ota_int_offset, 20 samples | under 1 s each |
 
-The whole-converter runs are over their budget, which stands as `cpu_budget` in
-`signoff/pending`. The whole `.ci/run` on a clean clone of commit fa93748 took 29 minutes
-of wall time on 8 cores, 24 minutes of it in the specification rows and 3 in the planted
-fault.
+The whole-converter runs meet their budget. The residue runs on the extracted core do
+not, and stand as `cpu_budget` in `signoff/pending`. The `.ci/run` of section 2 took
+236 CPU minutes and 41.7 minutes of wall time on 8 cores, 35 of them in the specification
+rows of `mahix` and 6 in its planted fault, while `make crossings` ran three simulations
+at a time beside it. The CPU time is within the plan's 240 minutes, and the wall time of
+that run is over the 30 minutes that CI aims at.
