@@ -187,4 +187,6 @@ not, and stand as `cpu_budget` in `signoff/pending`. The `.ci/run` of section 2 
 236 CPU minutes and 41.7 minutes of wall time on 8 cores, 35 of them in the specification
 rows of `mahix` and 6 in its planted fault, while `make crossings` ran three simulations
 at a time beside it. The CPU time is within the plan's 240 minutes, and the wall time of
-that run is over the 30 minutes that CI aims at.
+that run is over the 30 minutes that CI aims at. A second clean-clone run, of commit
+be30c46 with nothing beside it, gave the same figures in 39.7 minutes of wall time, 33 of
+them in the specification rows and 6 in the planted fault.
