@@ -11,7 +11,7 @@ GMID    := build/gmid/nfet_01v8_tt.npz
 COSIM   := build/seq/mahix_seq_cosim.vvp
 RTL     := rtl/mahix_seq.sv tb/mahix_seq_cosim.sv
 
-.PHONY: all build gmid rtl layout layout-plot sim test signoff clean
+.PHONY: all build gmid rtl layout layout-plot sim test signoff datasheet clean
 
 all: build
 
@@ -80,6 +80,15 @@ crossings: build
 	$(PYTHON) -m mahix.crossings table $(CROSSINGS) $(CROSSINGS_OUT) $(CROSSINGS_DOC) || status=1; \
 	sed -n '/begin generated crossings/,/end generated crossings/p' $(CROSSINGS_DOC); \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet plots and characteristics table, from a sign-off run
+# ------------------------------------------------------------------------------
+DATASHEET_RUN     ?= build/signoff/mahix
+DATASHEET_RECORDS ?= build/records
+
+datasheet:
+	$(PYTHON) -m mahix.datasheet --run $(DATASHEET_RUN) --records $(DATASHEET_RECORDS)
 
 clean:
 	rm -rf build

@@ -7,8 +7,10 @@ MAHIX design failures
 
 Each failure met while designing MAHIX is kept below with its cause and fix. The figures
 of sections 2 to 4 come from the schematic, and those of section 5 from the extracted
-quantizer core. None comes from the model. Where a note names a bench, the figure is from
-a ``signoff sim`` run of it. The others (2.1, 2.4, 2.6 and 3.6) come from scratch decks of
+quantizer core. Section 6 holds the model bench's own faults: its figures come from
+scratch decks of that bench at tt (the comparator ones from its schematic), and none
+comes from the model's equations. Where a note names a bench, the figure is from a
+``signoff sim`` run of it. The others (2.1, 2.4, 2.6 and 3.6) come from scratch decks of
 the one block, with the same kit models.
 
 2 Bias and OTAs
@@ -210,3 +212,45 @@ between two VCM shields, which take its coupling to VCM (13.9 fF) and leave none
 bottom plate above 0.1 fF. ``adc_dc`` then gave 0.038 % at tt and 0.8 of full scale and
 0.060 % at ff_cold and -0.9. The residue bench does not see this error, because it reads
 Cd before the bottom plates return to VIN.
+
+6 Model bench
+=============
+
+6.1 Twenty extracted cores in one deck
+--------------------------------------
+The first deck for the quantizer's mismatch draws held 20 copies of the extracted core.
+ngspice spent 200 s reading it and 24 s simulating it, and the reading time grew with the
+square of the copies (17 s for 5, 49 s for 10), with or without the extracted wiring
+capacitors. The DAC deck with 20 copies of ``mahix_int_dac`` took 5.5 minutes the same
+way. The unit capacitors now come from one kit MIM device for each unit that the netlist
+gives, 600 in all (0.6 s), and the offsets from 20 copies of the comparator alone (53 s).
+
+6.2 Comparator decision memory
+------------------------------
+With nominal devices, every copy of the offset search ended at +8.6 mV, and a slow ramp
+from -20 to +20 mV flipped the decision three times (at -7.3, +1.7 and +9.7 mV, and the
+mirror on the way down). In the strobes printed around those flips, the first stage splits
+the right way every time, and the latch resolves against it. The likely cause, not yet
+confirmed by a run, is that ``outp`` and ``outn`` each drive one half of the output SR
+latch, whose gate-drain capacitances follow its stored state, so the previous decision
+loads one side more. The SAR loop tolerates this, since the residue is the charge actually
+left on the top plates whatever the decisions, but the comparator should not keep it.
+Fix, not yet made because it changes the drawn core: buffer ``outp`` and ``outn`` with
+equal inverters ahead of the SR latch, then run the same ramp again.
+Until then the model takes the threshold that the search finds, memory included
+(sigma 6.7 mV over 20 draws at tt), and the item stands in ``signoff/pending``.
+
+6.3 Read time of a moving input
+-------------------------------
+The path fit first read the input 0.1 tick before the sampling edges, averaged over a
+window. The ramp moves 6 mV a tick, so the fit took the difference as an integrator
+offset of 0.5 mV a cycle. The inputs are now read at the edges themselves, and the offset
+fell to 0.01 mV.
+
+6.4 Bench files included under $ROOT
+------------------------------------
+signoff writes a deck's included files in place and gives the sequencer image a local
+path, but ngspice fills in no ``$ROOT`` of its own. The model bench's own copy of the
+``adc_dc`` deck therefore ran without its sequencer: RSTWIN never rose and no conversion
+completed. The bench now writes the included bench files in place, with ``$ROOT`` filled
+in, as signoff does.

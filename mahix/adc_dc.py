@@ -7,11 +7,13 @@ The deck writes the bridged sequencer outputs and the supply and reference
 currents with wrdata. A decision is taken at each falling edge of P1 (tick 8.0)
 that ends a counted cycle, which is one where RSTWIN was low a tick earlier.
 The code bits and the frame mark are read two ticks after that edge, well
-clear of their own transition. The second conversion runs from the second
-rising edge of RSTWIN to the third, counting the high level at the start of
-the record as the first.
+clear of their own transition. Conversion N runs from rising edge N of RSTWIN
+to edge N + 1, counting the high level at the start of the record as the
+first. The adc_dc bench judges its second conversion, and the OSR 128 record
+its first (``--osr 128 --conversion 1 --name adc_osr128``).
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -21,8 +23,9 @@ import numpy as np
 from mahix.decimator import VREF, decimate, split_frames, write_codes
 from mahix.waveforms import WaveformError, crossings, read_waveforms
 
-WAVEFORMS = "adc_dc.txt"
-CODES = "adc_dc_codes.txt"
+NAME = "adc_dc"
+WAVEFORMS = f"{NAME}.txt"
+CODES = f"{NAME}_codes.txt"
 FULL_SCALE = 0.45
 SPAN = 2 * FULL_SCALE
 OSR = 32
@@ -121,9 +124,9 @@ def power(waves, start, end):
 # Bench
 # ------------------------------------------------------------------------------
 
-def evaluate(waves, x, m=OSR):
+def evaluate(waves, x, m=OSR, number=2):
     """Decimated value, error in % of the span, power in watts and the frame."""
-    start, end = conversion_window(waves)
+    start, end = conversion_window(waves, number)
     edges, codes, marks = decisions(waves)
     frame = frame_in(edges, codes, marks, start, end, m)
     estimate = decimate(frame, VREF)
@@ -137,7 +140,14 @@ def evaluate(waves, x, m=OSR):
     }
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m mahix.adc_dc")
+    parser.add_argument("--osr", type=int, choices=(32, 128), default=OSR)
+    parser.add_argument("--conversion", type=int, default=2, help="the conversion at vin_fs, from 1")
+    parser.add_argument("--name", default=NAME, help="stem of the waveform and code files")
+    arguments = parser.parse_args(argv)
+    if arguments.conversion < 1:
+        parser.error("conversions are counted from 1")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
@@ -146,12 +156,13 @@ def main():
         return 1
     x = vin_fs * FULL_SCALE
     try:
-        result = evaluate(read_waveforms(folder / WAVEFORMS, COLUMNS), x)
+        waves = read_waveforms(folder / f"{arguments.name}.txt", COLUMNS)
+        result = evaluate(waves, x, arguments.osr, arguments.conversion)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    write_codes(folder / CODES, result["codes"], result["marks"])
-    print("second frame codes " + " ".join(str(code) for code in result["frame"]))
+    write_codes(folder / f"{arguments.name}_codes.txt", result["codes"], result["marks"])
+    print(f"conversion {arguments.conversion} codes " + " ".join(str(code) for code in result["frame"]))
     print(f"x_hat {result['x_hat'] * 1e3:.4f} mV against x {x * 1e3:.4f} mV")
     print(f"dc_error_pct = {result['error_pct']:.5f}")
     print(f"power_uw = {result['power'] * 1e6:.3f}")
@@ -159,4 +170,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

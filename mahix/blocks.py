@@ -1,0 +1,348 @@
+# ==============================================================================
+# blocks.py  block decks of the model bench and their measurements
+# ==============================================================================
+"""Stimulus writers and measurements for the decks that give the model its
+parameters. Each deck is in benches/; this module writes its stimulus file and
+reads its record.
+"""
+
+import numpy as np
+
+from mahix.decimator import VREF, level, step
+from mahix.stimulus import CYCLE, TICK, Source, fine_steps
+from mahix.waveforms import WaveformError, read_waveforms
+
+VCM = 0.9
+HIGH = 1.8
+DRAWS = 20
+
+
+class BlockError(ValueError):
+    """A block record is missing, garbled or out of the range it must be in."""
+
+
+def average(waves, name, time, window=0.1 * TICK):
+    """Mean of a column over the window that ends at time."""
+    series = waves["time"]
+    if not series[0] <= time - window and time <= series[-1]:
+        raise BlockError(f"t = {time * 1e9:.1f} ns lies outside the record")
+    inside = (series > time - window) & (series < time)
+    points = np.concatenate(([time - window], series[inside], [time]))
+    values = np.interp(points, series, waves[name])
+    return float(np.trapezoid(values, points) / window)
+
+
+# ------------------------------------------------------------------------------
+# Comparator offsets, 20 draws
+# ------------------------------------------------------------------------------
+# Eight strobes search each offset by successive approximation, in steps from
+# 16 mV down to 0.125 mV (benches/model_comparator.sp).
+
+SEARCH_STEPS = 8
+SEARCH_LIMIT = 0.032
+READ_OFFSET = 9.5
+
+
+def measure_comparator(path, draws=DRAWS):
+    """Input difference at which each comparator decides, volts."""
+    names = [f"v(x{copy}.trim)" for copy in range(1, draws + 1)]
+    try:
+        waves = read_waveforms(path, names)
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    offsets = []
+    for copy, name in enumerate(names, start=1):
+        value = average(waves, name, READ_OFFSET * TICK)
+        if abs(value) > SEARCH_LIMIT - 0.25e-3:
+            raise BlockError(f"comparator {copy}: the search ended at its limit, "
+                             f"{value * 1e3:+.3f} mV")
+        offsets.append(value)
+    return np.array(offsets)
+
+
+# ------------------------------------------------------------------------------
+# Feedback DAC, 20 draws
+# ------------------------------------------------------------------------------
+# Unit j of both sides steps from its low to its high reference at tick j + 1
+# (benches/model_dac.sp). The N-side switch opens first, so the two never
+# conduct together.
+
+UNITS = 7
+DAC_MAKE_DELAY = 3e-9
+
+
+def dac_step_time(unit):
+    return (unit + 1) * TICK
+
+
+def dac_stimulus():
+    cards = ["Vp1 p1 0 0"]
+    for unit in range(UNITS):
+        low = Source(f"Vdacn{unit}", f"dacn{unit}", HIGH)
+        high = Source(f"Vdacp{unit}", f"dacp{unit}", 0.0)
+        low.set(dac_step_time(unit), 0.0)
+        high.set(dac_step_time(unit) + DAC_MAKE_DELAY, HIGH)
+        cards += [low.card(), high.card()]
+    return "\n".join(cards) + "\n"
+
+
+def dac_columns(draws=DRAWS):
+    names = ["v(vrefp)", "v(vrefn)"]
+    for copy in range(1, draws + 1):
+        names += [f"i(v.x{copy}.vtp)", f"i(v.x{copy}.vtn)"]
+    return names
+
+
+def charge(waves, name, start, stop):
+    series = waves["time"]
+    inside = (series > start) & (series < stop)
+    points = np.concatenate(([start], series[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, series, waves[name]), points))
+
+
+def measure_dac(path, draws=DRAWS):
+    """Unit capacitances of each draw, farads, one row of seven a side."""
+    try:
+        waves = read_waveforms(path, dac_columns(draws))
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    if waves["time"][-1] < dac_step_time(UNITS) - 0.05 * TICK:
+        raise BlockError("the record ends before the last unit has settled")
+    results = []
+    for copy in range(1, draws + 1):
+        sides = []
+        for side in ("vtp", "vtn"):
+            units = []
+            for unit in range(UNITS):
+                start = dac_step_time(unit) - 0.05 * TICK
+                stop = start + TICK
+                vref = (average(waves, "v(vrefp)", stop) - average(waves, "v(vrefn)", stop))
+                units.append(abs(charge(waves, f"i(v.x{copy}.{side})", start, stop)) / vref)
+            sides.append(units)
+        units = np.array(sides)
+        if np.any(units < 50e-15) or np.any(units > 500e-15):
+            raise BlockError(f"draw {copy}: unit capacitances out of range "
+                             f"({units.min() * 1e15:.1f} to {units.max() * 1e15:.1f} fF)")
+        results.append(units)
+    return np.array(results)
+
+
+# ------------------------------------------------------------------------------
+# Unit capacitors, 20 draws
+# ------------------------------------------------------------------------------
+# The units are read from the netlist: the feedback DAC's between TOPP or TOPN
+# and a bottom plate, the quantizer's between a top plate and a bit's bottom
+# plate or plate B of Cd (benches/model_caps.sp).
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+DAC_PLATES = {f"b{side}{unit}": (side, unit) for side in "pn" for unit in range(UNITS)}
+SAR_PLATES = {"bp2": ("p", 2), "bp1": ("p", 1), "bp0": ("p", 0), "cdbp": ("p", "d"),
+              "bn2": ("n", 2), "bn1": ("n", 1), "bn0": ("n", 0), "cdbn": ("n", "d")}
+SAR_COUNTS = {2: 4, 1: 2, 0: 1, "d": 1}
+CAP_FREQUENCY = 1e6
+
+
+def subcircuit(text, name):
+    """Device lines of one subcircuit, continuation lines joined."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    raise BlockError(f"no subcircuit {name} in the netlist")
+
+
+def mim_size(words):
+    size = {}
+    for word in words[4:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            size[key.lower()] = value
+    try:
+        return float(size["w"]), float(size["l"])
+    except (KeyError, ValueError):
+        raise BlockError(f"MIM device without W and L: {' '.join(words)}") from None
+
+
+def netlist_units(text):
+    """Kit MIM units of the feedback DAC and the SAR: {(block, side, bit): [(w, l)]}."""
+    units = {}
+    for block, cell, tops, plates in (("dac", "mahix_int_dac", ("topp", "topn"), DAC_PLATES),
+                                      ("sar", "mahix_quantizer", ("topp", "topn"), SAR_PLATES)):
+        for line in subcircuit(text, cell):
+            words = line.split()
+            if len(words) < 4 or words[3].lower() != MIM:
+                continue
+            top, bottom = words[1].lower(), words[2].lower()
+            if top in tops and bottom in plates:
+                side, bit = plates[bottom]
+                units.setdefault((block, side, bit), []).append(mim_size(words))
+    for side in "pn":
+        for unit in range(UNITS):
+            if len(units.get(("dac", side, unit), [])) != 1:
+                raise BlockError(f"feedback DAC unit {side}{unit} is not one MIM device")
+        for bit, count in SAR_COUNTS.items():
+            if len(units.get(("sar", side, bit), [])) != count:
+                raise BlockError(f"SAR bit {bit} of side {side} does not hold {count} units")
+    return units
+
+
+def caps_units_file(units, draws=DRAWS):
+    """Instance file for benches/model_caps.sp and the key of each source."""
+    cards = []
+    keys = []
+    for draw in range(draws):
+        for (block, side, bit), sizes in sorted(units.items(), key=str):
+            for index, (width, length) in enumerate(sizes):
+                number = len(keys) + 1
+                cards.append(f"Vu{number} u{number} 0 DC 0 AC 1")
+                cards.append(f"Xu{number} u{number} 0 {MIM} W={width:g} L={length:g} MF=1")
+                keys.append((draw, block, side, bit, index))
+    return "\n".join(cards) + "\n", keys
+
+
+def read_ascii_raw(path):
+    """Complex vectors of a one-point ASCII rawfile, by lower-case name."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise BlockError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        fields = [lines[values_at].split()[1]] + [line.strip() for line in lines[values_at + 1:values_at + count]]
+        values = [complex(*map(float, field.split(","))) for field in fields]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BlockError(f"{path}: unreadable rawfile ({error})") from None
+    if len(values) != count:
+        raise BlockError(f"{path}: {len(values)} values for {count} vectors")
+    return dict(zip(names, values))
+
+
+def measure_caps(path, keys):
+    """Unit capacitances in farads: {(draw, block, side, bit): [C of each unit]}."""
+    vectors = read_ascii_raw(path)
+    units = {}
+    for number, (draw, block, side, bit, index) in enumerate(keys, start=1):
+        name = f"i(vu{number})"
+        if name not in vectors:
+            name = f"vu{number}#branch"
+        if name not in vectors:
+            raise BlockError(f"{path}: no current for unit {number}")
+        capacitance = abs(vectors[name].imag) / (2 * np.pi * CAP_FREQUENCY)
+        if not 1e-15 < capacitance < 1e-12:
+            raise BlockError(f"unit {number} reads {capacitance * 1e15:.2f} fF")
+        units.setdefault((draw, block, side, bit), []).append(capacitance)
+    return units
+
+
+# ------------------------------------------------------------------------------
+# Signal path, nominal devices
+# ------------------------------------------------------------------------------
+# Read points in ticks from the end of each counted cycle, the fall of P1 at
+# tick 8.0 (benches/model_path.sp).
+
+PATH_COLUMNS = ("v(p1)", "v(code2)", "v(code1)", "v(code0)", "v(frame)", "v(rstwin_a)",
+                "v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(xdut.ioutp)", "v(xdut.ioutn)",
+                "v(xdut.xq.topp)", "v(xdut.xq.topn)", "v(xdut.xq.cdbp)", "v(xdut.xq.cdbn)",
+                "v(vdda)")
+# The inputs are read at the instants the capacitors leave them (P1E falls at
+# tick 7.5, SAMP at 4.0), in a short window, because the ramp moves 6 mV a
+# tick and an early read shows up as an integrator offset. Vi is read at the
+# top-plate opening, tick 3.5, which is what the adder hands on.
+READ_X_INTEGRATOR = -0.5
+READ_X_FEEDFORWARD = -4.0
+READ_VI_END = -0.1
+READ_VI_SEEN = -4.5
+READ_VA_HELD = -4.1
+READ_HELD_RESIDUE = 0.2
+INSTANT = 0.02 * TICK
+PATH_MIN_CYCLES = 10
+
+
+def path_cycles(path):
+    """Per counted cycle: decision level, both input samples, Vi, Va and E."""
+    from mahix.adc_dc import decisions
+
+    try:
+        waves = read_waveforms(path, PATH_COLUMNS)
+        edges, codes, marks = decisions(waves)
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    if not any(marks):
+        raise BlockError(f"{path}: no frame mark, so no first counted cycle")
+    first = marks.index(1)
+    edges, codes = edges[first:], codes[first:]
+    edges = [edge for edge in edges if edge + READ_HELD_RESIDUE * TICK + 0.1 * TICK < waves["time"][-1]]
+    codes = codes[:len(edges)]
+    if len(edges) < PATH_MIN_CYCLES:
+        raise BlockError(f"{path}: {len(edges)} counted cycles, fewer than {PATH_MIN_CYCLES}")
+
+    def diff(positive, negative, time, window=0.1 * TICK):
+        return average(waves, positive, time, window) - average(waves, negative, time, window)
+
+    rows = []
+    for edge, code in zip(edges, codes):
+        vref = diff("v(vrefp)", "v(vrefn)", edge)
+        rows.append({
+            "code": code,
+            "level": level(code, vref),
+            "x_int": diff("v(vinp)", "v(vinn)", edge + READ_X_INTEGRATOR * TICK, INSTANT),
+            "x_ff": diff("v(vinp)", "v(vinn)", edge + READ_X_FEEDFORWARD * TICK, INSTANT),
+            "vi": diff("v(xdut.ioutp)", "v(xdut.ioutn)", edge + READ_VI_END * TICK),
+            "vi_seen": diff("v(xdut.ioutp)", "v(xdut.ioutn)", edge + READ_VI_SEEN * TICK, INSTANT),
+            "va": diff("v(xdut.xq.topp)", "v(xdut.xq.topn)", edge + READ_VA_HELD * TICK),
+            "residue": (diff("v(xdut.xq.topp)", "v(xdut.xq.cdbp)", edge + READ_HELD_RESIDUE * TICK)
+                        - diff("v(xdut.xq.topn)", "v(xdut.xq.cdbn)", edge + READ_HELD_RESIDUE * TICK)),
+        })
+    return rows
+
+
+def fit(columns, target, names):
+    """Least-squares coefficients by name, and the rms of what they leave."""
+    matrix = np.column_stack(columns)
+    target = np.asarray(target)
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise BlockError(f"the path record cannot separate {', '.join(names)}")
+    left = target - matrix @ coefficients
+    return dict(zip(names, coefficients.tolist())), float(np.sqrt(np.mean(left ** 2)))
+
+
+def fit_path(rows):
+    """Stage coefficients of the loop from one record of the signal path."""
+    if len(rows) < PATH_MIN_CYCLES:
+        raise BlockError(f"{len(rows)} cycles are too few to fit the path")
+    get = {key: np.array([row[key] for row in rows]) for key in rows[0]}
+    ones = np.ones(len(rows) - 1)
+    later = slice(1, None)
+    earlier = slice(None, -1)
+
+    integrator, integrator_rms = fit(
+        [get["vi"][earlier], get["x_int"][earlier] - get["level"][earlier], ones],
+        get["vi"][later], ["a", "b", "c0"])
+    step = get["vi"][later] - get["vi"][earlier]
+    shortfall, shortfall_rms = fit([-step], get["vi_seen"][later] - get["vi"][later], ["s"])
+    adder, adder_rms = fit(
+        [get["residue"][earlier], -get["vi_seen"][later], ones],
+        get["va"][later], ["h", "g", "c1"])
+    quantizer, quantizer_rms = fit(
+        [get["va"], get["level"] - get["x_ff"], np.ones(len(rows))],
+        get["residue"], ["k", "gamma", "e0"])
+    return {**integrator, **shortfall, **adder, **quantizer,
+            "rms": {"integrator": integrator_rms, "shortfall": shortfall_rms,
+                    "adder": adder_rms, "quantizer": quantizer_rms},
+            "cycles": len(rows)}

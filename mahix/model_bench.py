@@ -1,0 +1,273 @@
+# ==============================================================================
+# model_bench.py  model bench: block decks, parameters and figures
+# ==============================================================================
+"""Command bench `model`. At its corner it simulates, through the sign-off
+header and netlist:
+
+    benches/model_path.sp        signal path, nominal devices: the loop coefficients
+    benches/model_caps.sp        DAC and SAR unit capacitors, mismatch on, 20 draws
+    benches/model_comparator.sp  comparator offsets, mismatch on, 20 draws
+    benches/model_noise.sp       OTA output noise in the ph2 networks
+
+and prints the model's SNDR figures. With SIGNOFF_VIN_FS set it runs only the
+path and benches/adc_dc.sp, and prints the agreement of the model with that
+transistor conversion.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mahix import blocks
+from mahix.adc_dc import COLUMNS as ADC_COLUMNS, FULL_SCALE, SPAN, WAVEFORMS, evaluate
+from mahix.model import (BOLTZMANN, ParameterError, Parameters, decimate_rows, sampling_noise,
+                         simulate, sine_sndr)
+from mahix.waveforms import WaveformError, read_waveforms
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = "model_parameters.json"
+
+
+class BenchError(RuntimeError):
+    """A deck failed or left no record."""
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def expand(text):
+    """Bench files included from benches/ are written in place, because the
+    sequencer model inside them names its image under $ROOT, which ngspice
+    does not fill in."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/benches/"):
+            lines.append(expand((ROOT / words[1][len("$ROOT/"):]).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines).replace("$ROOT", str(ROOT))
+
+
+def deck_body(name):
+    """A bench deck without its title line, with $ROOT filled in."""
+    text = (ROOT / "benches" / name).read_text()
+    return expand(text.split("\n", 1)[1])
+
+
+def run_deck(folder, name, body, header, netlist=None, mismatch=False, params=(), record=None):
+    deck = [f"MAHIX model bench, {name}", f".include {header}"]
+    if mismatch:
+        # after the header, so that this value wins
+        deck.append(".param MC_MM_SWITCH=1")
+    deck += [f".param {key}={value}" for key, value in params]
+    if netlist:
+        deck.append(f".include {netlist}")
+    deck.append(body)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck))
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{name}: ngspice failed (exit {status}), see {log}")
+    if record and not (folder / record).is_file():
+        raise BenchError(f"{name}: ngspice wrote no {record}, see {log}")
+    return text
+
+
+def printed(text, name):
+    match = re.findall(rf"^{name} = (\S+)", text, re.MULTILINE)
+    if len(match) != 1:
+        raise BenchError(f"expected one '{name} = value' line, found {len(match)}")
+    try:
+        return float(match[0])
+    except ValueError:
+        raise BenchError(f"{name} = {match[0]} is not a number") from None
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def path_parameters(folder, header, netlist):
+    run_deck(folder, "model_path", deck_body("model_path.sp"), header, netlist,
+             record="model_path.txt")
+    return blocks.fit_path(blocks.path_cycles(folder / "model_path.txt"))
+
+
+def unit_draws(folder, header, netlist):
+    units = blocks.netlist_units(Path(netlist).read_text())
+    text, keys = blocks.caps_units_file(units)
+    (folder / "model_caps_units.sp").write_text(text)
+    run_deck(folder, "model_caps", deck_body("model_caps.sp"), header, mismatch=True,
+             record="model_caps.raw")
+    return blocks.measure_caps(folder / "model_caps.raw", keys)
+
+
+def comparator_draws(folder, header, netlist):
+    run_deck(folder, "model_comparator", deck_body("model_comparator.sp"), header, netlist,
+             mismatch=True, record="model_comparator.dat")
+    return blocks.measure_comparator(folder / "model_comparator.dat")
+
+
+def ota_noise(folder, header, netlist):
+    text = run_deck(folder, "model_noise", deck_body("model_noise.sp"), header, netlist)
+    return {name: printed(text, name)
+            for name in ("int_noise_v", "int_gain", "add_noise_v", "add_gain")}
+
+
+def weights(units, block, bits):
+    """Unit weights of each draw, P and N sides averaged."""
+    rows = []
+    for draw in range(blocks.DRAWS):
+        sizes = np.array([np.mean([sum(units[(draw, block, side, bit)]) for side in "pn"])
+                          for bit in bits])
+        rows.append((sizes / sizes.sum()).tolist())
+    return rows
+
+
+def mean_unit(units, block, bit):
+    return float(np.mean([value for (draw, name, side, key), values in units.items()
+                          if name == block and key == bit for value in values]))
+
+
+def assemble(path, temperature, corner, units=None, offsets=None, noise=None):
+    """Model parameters from the block results; nominal draws where none are given."""
+    parameters = Parameters(corner=corner, temperature=temperature,
+                            **{key: path[key] for key in
+                               ("a", "b", "c0", "s", "h", "g", "c1", "k", "gamma", "e0")})
+    notes = {"fit_rms_v": path["rms"], "path_cycles": path["cycles"]}
+    if units is not None:
+        parameters.dac_weights = weights(units, "dac", range(blocks.UNITS))
+        parameters.sar_weights = weights(units, "sar", (2, 1, 0))
+        parameters.offsets = [float(value) for value in offsets]
+    if noise is not None:
+        kt = BOLTZMANN * (temperature + 273.15)
+        unit = mean_unit(units, "dac", 0)
+        cq = mean_unit(units, "sar", "d")
+        top = 7 * cq / path["gamma"]
+        beta = 1 / noise["int_gain"]
+        integrator_ota = noise["int_noise_v"] * (1 - beta)
+        sampling = (path["b"] * sampling_noise(temperature, unit)) ** 2
+        adder_reset = 2 * kt * (2 * cq) / cq ** 2
+        parameters.noise_integrator = float(np.sqrt(integrator_ota ** 2 + sampling))
+        # The adder relation leaves a residual that depends on the signal; it is
+        # carried as white noise on Va.
+        residual = path["rms"]["adder"]
+        parameters.noise_adder = float(np.sqrt(noise["add_noise_v"] ** 2 + 2 * kt / top
+                                               + adder_reset + residual ** 2))
+        parameters.noise_residue = float(np.sqrt(2 * kt / cq))
+        notes.update({
+            "integrator_ota_v": integrator_ota, "integrator_ktc_v": float(np.sqrt(sampling)),
+            "adder_ota_v": noise["add_noise_v"], "top_plate_ktc_v": float(np.sqrt(2 * kt / top)),
+            "adder_reset_ktc_v": float(np.sqrt(adder_reset)), "adder_fit_residual_v": residual,
+            "unit_f": unit, "sar_unit_f": cq, "beta_integrator": beta,
+            "ota_noise": "estimate from .noise in each OTA's ph2 network, integrated "
+                         "from 1 kHz to 1 GHz; ngspice has no periodic noise analysis"})
+    parameters.notes = notes
+    return parameters.check()
+
+
+def nominal(parameters):
+    """The same parameters with nominal devices: ideal unit weights, no offset."""
+    values = dict(vars(parameters))
+    values.update(dac_weights=[[1 / blocks.UNITS] * blocks.UNITS],
+                  sar_weights=[[4 / 7, 2 / 7, 1 / 7]], offsets=[0.0])
+    return Parameters(**values)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def report_parameters(parameters):
+    for name in ("a", "b", "c0", "s", "h", "g", "c1", "k", "gamma", "e0"):
+        print(f"parameter {name} {getattr(parameters, name):+.6f}")
+    for name, value in parameters.notes.get("fit_rms_v", {}).items():
+        print(f"fit rms {name} {value * 1e3:.4f} mV")
+    print(f"coefficient c = {parameters.g * parameters.b / parameters.gamma:.4f}")
+
+
+def sndr_figures(parameters):
+    draws = range(parameters.draws)
+    with_dac = sine_sndr(parameters, 128, draws)
+    ideal_dac = sine_sndr(parameters, 128, draws, ideal_dac=True)
+    short = sine_sndr(parameters, 32, draws)
+    nominal_128 = sine_sndr(nominal(parameters), 128, [0])[0]
+    offsets = np.asarray(parameters.offsets)
+    print("OTA noise terms are estimates from .noise (no periodic noise analysis in ngspice)")
+    print(f"noise per cycle: integrator {parameters.noise_integrator * 1e6:.1f} uV, "
+          f"adder {parameters.noise_adder * 1e6:.1f} uV, residue {parameters.noise_residue * 1e6:.1f} uV")
+    print(f"comparator offset sigma {offsets.std() * 1e3:.3f} mV, worst {np.abs(offsets).max() * 1e3:.3f} mV")
+    for index, (value, ideal) in enumerate(zip(with_dac, ideal_dac)):
+        print(f"draw {index + 1:2d}: OSR 128 {value:.2f} dB, ideal DAC {ideal:.2f} dB, OSR 32 {short[index]:.2f} dB")
+    print(f"residue_return_error_pct = {abs(1 - parameters.h) * 100:.4f}")
+    median = float(np.median(with_dac))
+    median_ideal = float(np.median(ideal_dac))
+    print(f"sndr_osr128_ideal_dac_db = {median_ideal:.3f}")
+    print(f"dac_mismatch_share_db = {median_ideal - median:.3f}")
+    print(f"sndr_osr128_worst_db = {with_dac.min():.3f}")
+    print(f"sndr_osr128_db = {median:.3f}")
+    print(f"sndr_osr32_db = {float(np.median(short)):.3f}")
+    print(f"sndr_osr128_nominal_db = {nominal_128:.3f}")
+
+
+def agreement(folder, header, netlist, parameters, vin_fs):
+    """The model's second conversion against the adc_dc deck's, nominal devices."""
+    run_deck(folder, "adc_dc", deck_body("adc_dc.sp"), header, netlist,
+             params=[("vin_fs", vin_fs)], record=WAVEFORMS)
+    x = vin_fs * FULL_SCALE
+    result = evaluate(read_waveforms(folder / WAVEFORMS, ADC_COLUMNS), x)
+    frame = np.array(result["frame"])
+    codes = simulate(parameters, np.full((1, len(frame)), x), noise=False)[0]
+    model = float(decimate_rows(codes[None, :], parameters.vref)[0])
+    print("transistor codes " + " ".join(map(str, frame)))
+    print("model codes      " + " ".join(map(str, codes)))
+    print(f"x_hat transistors {result['x_hat'] * 1e3:.4f} mV, model {model * 1e3:.4f} mV, "
+          f"input {x * 1e3:.4f} mV")
+    print(f"codes_agree = {int(np.sum(codes == frame))}")
+    print(f"dc_agreement_pct = {abs(model - result['x_hat']) / SPAN * 100:.5f}")
+
+
+def main():
+    try:
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"error: sign-off environment incomplete ({error})", file=sys.stderr)
+        return 1
+    vin_fs = os.environ.get("SIGNOFF_VIN_FS")
+    try:
+        path = path_parameters(folder, header, netlist)
+        if vin_fs is not None:
+            parameters = assemble(path, temperature, corner)
+            parameters.save(folder / PARAMETERS)
+            report_parameters(parameters)
+            agreement(folder, header, netlist, parameters, float(vin_fs))
+            return 0
+        units = unit_draws(folder, header, netlist)
+        offsets = comparator_draws(folder, header, netlist)
+        noise = ota_noise(folder, header, netlist)
+        parameters = assemble(path, temperature, corner, units, offsets, noise)
+        parameters.save(folder / PARAMETERS)
+        report_parameters(parameters)
+        sndr_figures(parameters)
+    except (BenchError, blocks.BlockError, ParameterError, WaveformError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,515 @@
+# ==============================================================================
+# records.py  OSR 128 transfer and offset and gain records
+# ==============================================================================
+"""Tables of the long records, decimated again from the code file of each run.
+
+The dc_error_pct that the post printed must agree with the value decimated
+here, so that a frame chosen differently by the two is caught.
+"""
+
+import argparse
+import csv
+import datetime
+import hashlib
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from mahix.adc_dc import FULL_SCALE, SPAN
+from mahix.decimator import VREF, decimate, read_codes, split_frames
+
+SHARED_KEYS     = ("spice", "library", "cell")
+SHARED_BENCHES  = ("adc_dc",)
+READ_BY_RUNS    = ["analog", "benches/adc_dc.sp", "benches/adc_osr128.sp", "benches/adc_stimulus.sp",
+                   "benches/mahix_records.toml", "build/gds/mahix_quantizer.gds",
+                   "build/seq/mahix_seq_cosim.vvp", "mahix/adc_dc.py", "mahix/decimator.py",
+                   "mahix/waveforms.py"]
+STAMP           = "sources.sha256"
+
+OSR128_BENCH    = "adc_osr128"
+OSR128_CODES    = "adc_osr128_codes.txt"
+OSR128_INPUTS   = (-0.9, -0.45, 0.1, 0.45, 0.8)
+MISMATCH_BENCH  = "adc_dc"
+MISMATCH_CODES  = "adc_dc_codes.txt"
+
+NETLIST         = ("The quantizer core was extracted from its layout (C only), and every other block"
+                   " was simulated as a schematic.")
+
+
+class RecordsError(ValueError):
+    """A configuration, a run folder, a code file or the document can't be used."""
+
+
+# ------------------------------------------------------------------------------
+# Configurations in step
+# ------------------------------------------------------------------------------
+
+def load_config(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordsError(f"{path}: {error}") from error
+
+
+def benches(config):
+    return {bench.get("name"): bench for bench in config.get("bench", [])}
+
+
+def check(main_path, records_path):
+    main = load_config(main_path)
+    records = load_config(records_path)
+    unlike = [f"[{key}]" for key in SHARED_KEYS if main.get(key) != records.get(key)]
+    unlike += [f"bench {name}" for name in SHARED_BENCHES
+               if name not in benches(main) or benches(main)[name] != benches(records).get(name)]
+    if unlike:
+        raise RecordsError(f"{records_path} differs from {main_path} in " + ", ".join(unlike))
+
+
+# ------------------------------------------------------------------------------
+# Files read by the runs
+# ------------------------------------------------------------------------------
+
+def git(root, *arguments):
+    try:
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordsError(f"git {' '.join(arguments)}: {error}") from error
+
+
+def inputs_digest(root="."):
+    root = Path(root)
+    files = []
+    for name in READ_BY_RUNS:
+        path = root / name
+        if path.is_dir():
+            files += sorted(item for item in path.rglob("*") if item.is_file())
+        elif path.is_file():
+            files.append(path)
+        else:
+            raise RecordsError(f"{path} is missing")
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def stamp(run_folder, root="."):
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / STAMP).write_text(f"{inputs_digest(root)}\n{datetime.date.today().isoformat()}\n")
+
+
+def provenance(run_folder, root="."):
+    """Date and sources of a run, whose inputs must not have changed since its stamp."""
+    stamped = Path(run_folder) / STAMP
+    if not stamped.is_file():
+        raise RecordsError(f"{stamped} is missing, so the sources of the run are unknown")
+    lines = stamped.read_text().split()
+    if len(lines) != 2:
+        raise RecordsError(f"{stamped}: expected a digest and a date")
+    digest, date = lines
+    if digest != inputs_digest(root):
+        raise RecordsError(f"files read by the runs changed after {stamped} was written")
+    commit = git(root, "rev-parse", "--short", "HEAD")
+    tracked = [name for name in READ_BY_RUNS if not name.startswith("build/")]
+    if git(root, "status", "--porcelain", "--", *tracked):
+        return date, f"the working tree over commit {commit}"
+    return date, f"commit {commit}"
+
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+
+def run_folders(run_folder, bench):
+    """Run folders of a bench under one or more ``signoff sim`` output folders."""
+    return sorted(path for path in Path(run_folder).rglob(f"spec/{bench}/*") if path.is_dir())
+
+
+def condition(folder, name):
+    match = re.search(rf"(?:^|_){name}_(-?\d+(?:\.\d+)?)(?:_|$)", Path(folder).name)
+    if not match:
+        raise RecordsError(f"{folder}: no {name} in the folder name")
+    return float(match.group(1))
+
+
+def printed_figure(path, name):
+    """The last value printed as ``name = number`` in a log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordsError(f"{path} is missing")
+    values = re.findall(rf"^{name} = (\S+)\s*$", path.read_text(), flags=re.MULTILINE)
+    if not values:
+        raise RecordsError(f"{path}: no {name}")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise RecordsError(f"{path}: {name} = {values[-1]} is not a number") from None
+
+
+def frames_of(path, osr, count):
+    try:
+        codes, marks = read_codes(path)
+        frames = split_frames(codes, marks, osr)
+    except ValueError as error:
+        raise RecordsError(str(error)) from None
+    if len(frames) != count:
+        raise RecordsError(f"{path}: {len(frames)} complete frames of {osr}, expected {count}")
+    return frames
+
+
+def agree(folder, error_pct):
+    """The post's own figure must be the error decimated here, as printed."""
+    printed = printed_figure(Path(folder) / "post.log", "dc_error_pct")
+    if abs(printed - abs(error_pct)) > 6e-6:
+        raise RecordsError(f"{folder}: post printed dc_error_pct = {printed}, "
+                           f"the code file gives {abs(error_pct):.5f}")
+
+
+# ------------------------------------------------------------------------------
+# OSR 128 transfer
+# ------------------------------------------------------------------------------
+
+def osr128_point(folder):
+    """Input, decimated value and signed error in % of the span of one run."""
+    vin_fs = condition(folder, "vin_fs")
+    x = vin_fs * FULL_SCALE
+    (frame,) = frames_of(Path(folder) / OSR128_CODES, 128, 1)
+    x_hat = decimate(frame, VREF)
+    error_pct = (x_hat - x) / SPAN * 100
+    agree(folder, error_pct)
+    return {"vin_fs": vin_fs, "x": x, "x_hat": x_hat, "error_pct": error_pct}
+
+
+def model_values(path, inputs):
+    # imported here, so that the records need the model module only with --model
+    try:
+        from mahix import model
+    except ImportError as error:
+        raise RecordsError(f"the model can't be imported: {error}") from error
+    try:
+        parameters = model.load_parameters(path)
+        return [float(model.convert_dc(x, 128, parameters)) for x in inputs]
+    except (OSError, ValueError, KeyError) as error:
+        raise RecordsError(f"{path}: {error}") from error
+
+
+def fit_transfer(inputs, outputs):
+    """Least-squares line: offset, gain error in % and the residual of largest magnitude."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(set(inputs.tolist())) < 2:
+        raise RecordsError("a line needs two inputs")
+    gain, offset = np.polyfit(inputs, outputs, 1)
+    residuals = outputs - (offset + gain * inputs)
+    return float(offset), float((gain - 1) * 100), float(residuals[np.argmax(np.abs(residuals))])
+
+
+def osr128_points(run_folder, inputs=OSR128_INPUTS, model=None):
+    """One entry for each input, with the failure text where there is no figure."""
+    found = {}
+    for folder in run_folders(run_folder, OSR128_BENCH):
+        found.setdefault(condition(folder, "vin_fs"), []).append(folder)
+    points = []
+    for vin_fs in inputs:
+        point = {"vin_fs": vin_fs, "x": vin_fs * FULL_SCALE, "x_hat": None, "error_pct": None,
+                 "model": None, "failure": None}
+        folders = found.get(vin_fs, [])
+        if len(folders) != 1:
+            point["failure"] = "not run" if not folders else f"{len(folders)} runs"
+        else:
+            try:
+                point.update(osr128_point(folders[0]))
+            except RecordsError as error:
+                point["failure"] = str(error).replace(f"{folders[0]}/", "")
+        points.append(point)
+    if model is not None:
+        for point, value in zip(points, model_values(model, [point["x"] for point in points])):
+            point["model"] = value
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Offset and gain
+# ------------------------------------------------------------------------------
+
+def fit_line(inputs, outputs):
+    """Offset (the line's value at 0) and gain error in % through two points."""
+    (x_first, x_second), (y_first, y_second) = inputs, outputs
+    if x_first == x_second:
+        raise RecordsError("two conversions at one input give no gain")
+    gain = (y_second - y_first) / (x_second - x_first)
+    return y_first - gain * x_first, (gain - 1) * 100
+
+
+def summary(values):
+    """Mean, sample standard deviation and the value of largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise RecordsError(f"{len(values)} samples give no spread")
+    return {"mean": float(np.mean(values)), "sigma": float(np.std(values, ddof=1)),
+            "worst": float(values[np.argmax(np.abs(values))])}
+
+
+def sample_number(folder):
+    match = re.search(r"(?:^|_)sample_(\d+)(?:_|$)", Path(folder).name)
+    if not match:
+        raise RecordsError(f"{folder}: no sample number in the folder name")
+    return int(match.group(1))
+
+
+def mismatch_sample(folder):
+    """Both conversions of one adc_dc run, and the line through them."""
+    vin_fs = condition(folder, "vin_fs")
+    inputs = (-np.sign(vin_fs) * FULL_SCALE, vin_fs * FULL_SCALE)
+    frames = frames_of(Path(folder) / MISMATCH_CODES, 32, 2)
+    outputs = [decimate(frame, VREF) for frame in frames]
+    agree(folder, (outputs[1] - inputs[1]) / SPAN * 100)
+    offset, gain_error_pct = fit_line(inputs, outputs)
+    return {"inputs": inputs, "outputs": outputs, "offset": offset, "gain_error_pct": gain_error_pct}
+
+
+def mismatch_samples(run_folder, count):
+    """One entry for each sample from 1 to count, with the failure text where there is no figure."""
+    found = {}
+    for folder in run_folders(run_folder, MISMATCH_BENCH):
+        found.setdefault(sample_number(folder), []).append(folder)
+    extra = sorted(set(found) - set(range(1, count + 1)))
+    if extra:
+        raise RecordsError(f"{run_folder}: samples {extra} beyond the {count} expected")
+    samples = []
+    for number in range(1, count + 1):
+        sample = {"sample": number, "inputs": None, "outputs": None, "offset": None,
+                  "gain_error_pct": None, "failure": None}
+        folders = found.get(number, [])
+        if len(folders) != 1:
+            sample["failure"] = "not run" if not folders else f"{len(folders)} runs"
+        else:
+            try:
+                sample.update(mismatch_sample(folders[0]))
+            except RecordsError as error:
+                sample["failure"] = str(error).replace(f"{folders[0]}/", "")
+        samples.append(sample)
+    return samples
+
+
+# ------------------------------------------------------------------------------
+# Document and CSV
+# ------------------------------------------------------------------------------
+
+def marker(kind, record):
+    return f".. {kind} generated {record} table"
+
+
+def number(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines
+
+
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), 90)
+
+
+def run_sentences(bench, date, source):
+    return (f"The runs were made on {date} with ``signoff sim`` on ``benches/mahix_records.toml``"
+            f" (testbench ``{bench}``, tt, 1.8 V, 27 C), from {source}.",
+            NETLIST)
+
+
+def render_osr128(run_folder, points, date, source, model=None):
+    lines = [marker("begin", "osr128"),
+             f".. Generated by mahix/records.py from {run_folder}; `make records-osr128` rewrites it.",
+             ""]
+    if model is None:
+        model_sentence = "No model parameters were given, so the model column is empty."
+    else:
+        model_sentence = f"The model column is ``mahix.model.convert_dc`` with the parameters in ``{model}``."
+    lines += paragraph(*run_sentences(OSR128_BENCH, date, source),
+                       "Each input was converted once at OSR 128 after reset. The table below gives the"
+                       " decimated value and its error, which is the decimated value less x in % of the"
+                       " 0.9 V span.", model_sentence)
+    lines.append("")
+    rows = []
+    for point in points:
+        measured = ([number(point["x_hat"] * 1e3, 4), number(point["error_pct"], 5)]
+                    if point["failure"] is None else [f"failed: {point['failure']}", ""])
+        model_value = "" if point["model"] is None else number(point["model"] * 1e3, 4)
+        rows.append([f"{point['vin_fs']:g}", number(point["x"] * 1e3, 1), *measured, model_value])
+    lines += list_table(["vin_fs", "x (mV)", "Decimated (mV)", "Error (%)", "Model (mV)"], rows)
+    lines.append("")
+    good = [point for point in points if point["failure"] is None]
+    if len(good) >= 2:
+        offset, gain_error, residual = fit_transfer([point["x"] for point in good],
+                                                    [point["x_hat"] for point in good])
+        lines += paragraph(f"The least-squares line through the {len(good)} decimated values has an offset of"
+                           f" {offset * 1e3:.4f} mV and a gain error of {gain_error:.4f} %, and the"
+                           f" residual of largest magnitude is {residual * 1e3:.4f} mV.")
+        lines.append("")
+    lines.append(marker("end", "osr128"))
+    return "\n".join(lines)
+
+
+def render_offset_gain(run_folder, samples, date, source):
+    good = [sample for sample in samples if sample["failure"] is None]
+    lines = [marker("begin", "offset_gain"),
+             f".. Generated by mahix/records.py from {run_folder}; `make records-offset-gain` rewrites it.",
+             ""]
+    lines += paragraph(*run_sentences(MISMATCH_BENCH, date, source),
+                       "Each sample is one run with its own mismatch draw, holding two OSR 32 conversions,"
+                       " the first at the opposite full scale and the second at x. The line through the"
+                       " two decimated values gives the offset, which is its value at 0, and the gain"
+                       " error, which is its slope less 1. The samples are listed in the following table.")
+    lines.append("")
+    rows = []
+    for sample in samples:
+        if sample["failure"] is None:
+            rows.append([str(sample["sample"]), number(sample["outputs"][0] * 1e3, 4),
+                         number(sample["outputs"][1] * 1e3, 4), number(sample["offset"] * 1e3, 4),
+                         number(sample["gain_error_pct"], 4)])
+        else:
+            rows.append([str(sample["sample"]), f"failed: {sample['failure']}", "", "", ""])
+    first, second = (good[0]["inputs"] if good else (None, None))
+    lines += list_table(["Sample",
+                         "First (mV)" if first is None else f"At {first * 1e3:.0f} mV (mV)",
+                         "Second (mV)" if second is None else f"At {second * 1e3:.0f} mV (mV)",
+                         "Offset (mV)", "Gain error (%)"], rows)
+    lines.append("")
+    if len(good) >= 2:
+        offset = summary([sample["offset"] * 1e3 for sample in good])
+        gain = summary([sample["gain_error_pct"] for sample in good])
+        lines += paragraph(f"The statistics over the {len(good)} samples that gave a figure are given below.",
+                           "Sigma is the sample standard deviation, and the worst value is the one of"
+                           " largest magnitude.")
+        lines.append("")
+        lines += list_table(["Statistic", "Offset (mV)", "Gain error (%)"],
+                            [[name.capitalize(), number(offset[name], 4), number(gain[name], 4)]
+                             for name in ("mean", "sigma", "worst")])
+    else:
+        lines.append(f"Only {len(good)} samples gave a figure, so no statistics are given.")
+    lines += ["", marker("end", "offset_gain")]
+    return "\n".join(lines)
+
+
+def replace_block(text, record, block):
+    start = text.find(marker("begin", record))
+    stop = text.find(marker("end", record))
+    if start < 0 or stop < start:
+        raise RecordsError(f"the document has no generated {record} markers")
+    return text[:start] + block + text[stop + len(marker("end", record)):]
+
+
+def write_document(path, record, block):
+    path = Path(path)
+    path.write_text(replace_block(path.read_text(), record, block))
+
+
+def write_csv(path, fields, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(fields)
+        writer.writerows(rows)
+
+
+def osr128_csv(path, points):
+    write_csv(path, ["vin_fs", "x_mv", "x_hat_mv", "error_pct", "model_mv", "failure"],
+              [[point["vin_fs"], number(point["x"] * 1e3, 4),
+                "" if point["x_hat"] is None else number(point["x_hat"] * 1e3, 6),
+                number(point["error_pct"], 6),
+                "" if point["model"] is None else number(point["model"] * 1e3, 6),
+                point["failure"] or ""] for point in points])
+
+
+def offset_gain_csv(path, samples):
+    rows = []
+    for sample in samples:
+        if sample["failure"] is None:
+            rows.append([sample["sample"], number(sample["outputs"][0] * 1e3, 6),
+                         number(sample["outputs"][1] * 1e3, 6), number(sample["offset"] * 1e3, 6),
+                         number(sample["gain_error_pct"], 6), ""])
+        else:
+            rows.append([sample["sample"], "", "", "", "", sample["failure"]])
+    write_csv(path, ["sample", "first_mv", "second_mv", "offset_mv", "gain_error_pct", "failure"], rows)
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def osr128_record(run_folder, document, model=None, csv_path=None, source=None):
+    date, stamped = provenance(run_folder)
+    points = osr128_points(run_folder, model=model)
+    write_document(document, "osr128", render_osr128(run_folder, points, date, source or stamped, model))
+    osr128_csv(csv_path or Path(run_folder) / "osr128.csv", points)
+    failed = [f"{point['vin_fs']:g}" for point in points if point["failure"]]
+    if failed:
+        raise RecordsError(f"no figure at vin_fs = {', '.join(failed)}")
+    return points
+
+
+def offset_gain_record(run_folder, document, count, csv_path=None, source=None):
+    date, stamped = provenance(run_folder)
+    samples = mismatch_samples(run_folder, count)
+    write_document(document, "offset_gain", render_offset_gain(run_folder, samples, date, source or stamped))
+    offset_gain_csv(csv_path or Path(run_folder) / "offset_gain.csv", samples)
+    failed = [str(sample["sample"]) for sample in samples if sample["failure"]]
+    if failed:
+        raise RecordsError(f"no figure from samples {', '.join(failed)}")
+    return samples
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mahix.records")
+    commands = parser.add_subparsers(dest="command", required=True)
+    in_step = commands.add_parser("check")
+    in_step.add_argument("main")
+    in_step.add_argument("records")
+    before = commands.add_parser("stamp")
+    before.add_argument("run_folder")
+    transfer = commands.add_parser("osr128")
+    transfer.add_argument("run_folder")
+    transfer.add_argument("document")
+    transfer.add_argument("--model", help="model parameters file for the model column")
+    transfer.add_argument("--csv")
+    transfer.add_argument("--source", help="the sources of a run made outside this tree")
+    spread = commands.add_parser("offset-gain")
+    spread.add_argument("run_folder")
+    spread.add_argument("document")
+    spread.add_argument("--samples", type=int, default=20)
+    spread.add_argument("--csv")
+    spread.add_argument("--source", help="the sources of a run made outside this tree")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "check":
+            check(arguments.main, arguments.records)
+        elif arguments.command == "stamp":
+            stamp(arguments.run_folder)
+        elif arguments.command == "osr128":
+            osr128_record(arguments.run_folder, arguments.document, arguments.model, arguments.csv,
+                          arguments.source)
+        else:
+            offset_gain_record(arguments.run_folder, arguments.document, arguments.samples,
+                               arguments.csv, arguments.source)
+    except (RecordsError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+# ==============================================================================
+# test_blocks.py  model bench measurements against known answers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from mahix import blocks
+from mahix.model_bench import BenchError, printed
+
+# ------------------------------------------------------------------------------
+# Path fit
+# ------------------------------------------------------------------------------
+
+TRUE = {"a": 0.9991, "b": 0.871, "c0": 4e-4, "s": 0.02, "h": 0.985, "g": 0.93, "c1": -2e-3,
+        "k": 0.996, "gamma": 0.733, "e0": 1.5e-3}
+
+
+def synthetic_rows(values, cycles=16):
+    rng = np.random.default_rng(3)
+    rows = []
+    vi, residue = 0.0, 0.0
+    for n in range(cycles):
+        x = -0.4 + 0.8 * n / cycles
+        code = int(rng.integers(0, 8))
+        level = (2 * code - 7) / 7 * 0.9
+        previous = vi
+        if n > 0:
+            vi = values["a"] * vi + values["b"] * (rows[-1]["x_int"] - rows[-1]["level"]) + values["c0"]
+        seen = vi - values["s"] * (vi - previous)
+        va = values["h"] * residue - values["g"] * seen + values["c1"] if n > 0 else 0.0
+        residue = values["k"] * va + values["gamma"] * (level - x) + values["e0"]
+        rows.append({"code": code, "level": level, "x_int": x + 0.01, "x_ff": x, "vi": vi,
+                     "vi_seen": seen, "va": va, "residue": residue})
+    return rows
+
+
+def test_path_fit_recovers_known_coefficients():
+    fitted = blocks.fit_path(synthetic_rows(TRUE))
+    for name, value in TRUE.items():
+        assert fitted[name] == pytest.approx(value, abs=1e-6), name
+
+
+def test_path_fit_tells_sign_of_shortfall_and_residue_return():
+    values = dict(TRUE, s=-0.03, h=1.02)
+    fitted = blocks.fit_path(synthetic_rows(values))
+    assert fitted["s"] == pytest.approx(-0.03, abs=1e-6)
+    assert fitted["h"] == pytest.approx(1.02, abs=1e-6)
+
+
+def test_path_fit_needs_enough_cycles():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_path(synthetic_rows(TRUE, cycles=5))
+
+
+def test_path_fit_fails_on_a_record_that_cannot_separate_terms():
+    rows = synthetic_rows(TRUE)
+    for row in rows:
+        row["vi_seen"] = row["vi"] = 0.0
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_path(rows)
+
+
+# ------------------------------------------------------------------------------
+# Unit capacitors
+# ------------------------------------------------------------------------------
+
+def cell(name, lines):
+    return f".subckt {name} A B\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def netlist(drop=None):
+    dac = [f"XC{side}{unit} TOP{side.upper()} B{side.upper()}{unit} sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1"
+           for side in "pn" for unit in range(7)]
+    sar = []
+    for side in "pn":
+        for plate, count in (("2", 4), ("1", 2), ("0", 1)):
+            sar += [f"X{side}{plate}{index} top{side} b{side}{plate} sky130_fd_pr__cap_mim_m3_1 l=5 w=5"
+                    for index in range(count)]
+        sar.append(f"Xd{side} top{side} cdb{side} sky130_fd_pr__cap_mim_m3_1 l=5 w=5")
+    sar.append("Xdummy VSSA VSSA sky130_fd_pr__cap_mim_m3_1 l=5 w=5")
+    if drop:
+        dac = [line for line in dac if not line.startswith(drop)]
+    return cell("mahix_int_dac", dac) + cell("mahix_quantizer", sar)
+
+
+def test_units_read_from_netlist():
+    units = blocks.netlist_units(netlist())
+    assert units[("dac", "p", 3)] == [(10.0, 10.0)]
+    assert len(units[("sar", "n", 2)]) == 4
+    assert units[("sar", "p", "d")] == [(5.0, 5.0)]
+
+
+def test_missing_dac_unit_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.netlist_units(netlist(drop="XCp3"))
+
+
+def test_ascii_raw_read(tmp_path):
+    path = tmp_path / "caps.raw"
+    omega = 2 * np.pi * blocks.CAP_FREQUENCY
+    path.write_text("Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n"
+                    "\t0\tfrequency\tfrequency\n\t1\tvu1#branch\tcurrent\n\t2\tvu2#branch\tcurrent\n"
+                    f"Values:\n 0\t1.0e6,0.0\n\t0.0,{-omega * 200e-15}\n\t0.0,{-omega * 50e-15}\n")
+    units = blocks.measure_caps(path, [(0, "dac", "p", 0, 0), (0, "sar", "p", "d", 0)])
+    assert units[(0, "dac", "p", 0)][0] == pytest.approx(200e-15)
+    assert units[(0, "sar", "p", "d")][0] == pytest.approx(50e-15)
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "caps.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nVariables:\n\t0\tfrequency\tfrequency\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_caps(path, [(0, "dac", "p", 0, 0)])
+
+
+# ------------------------------------------------------------------------------
+# Comparator offsets
+# ------------------------------------------------------------------------------
+
+def comparator_record(path, values):
+    time = np.linspace(0, 10 * blocks.TICK, 200)
+    columns = ["time"] + [f"v(x{copy}.trim)" for copy in range(1, len(values) + 1)]
+    data = np.column_stack([time] + [np.full_like(time, value) for value in values])
+    np.savetxt(path, data, header=" ".join(columns), comments="")
+
+
+def test_comparator_offsets_read_in_order(tmp_path):
+    path = tmp_path / "cmp.dat"
+    comparator_record(path, [3e-3, -7.5e-3])
+    assert blocks.measure_comparator(path, draws=2) == pytest.approx([3e-3, -7.5e-3])
+
+
+def test_comparator_search_at_its_limit_fails(tmp_path):
+    path = tmp_path / "cmp.dat"
+    comparator_record(path, [1e-3, 31.9e-3])
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_comparator(path, draws=2)
+
+
+def test_comparator_record_missing_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_comparator(tmp_path / "absent.dat", draws=2)
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def test_printed_figure():
+    assert printed("x\nint_gain = 1.99\n", "int_gain") == 1.99
+
+
+@pytest.mark.parametrize("text", ["int_gain = nan?\n", "none\n", "int_gain = 1\nint_gain = 2\n"])
+def test_printed_figure_garbled_fails(text):
+    with pytest.raises(BenchError):
+        printed(text, "int_gain")
