@@ -36,7 +36,7 @@ The findings are listed below in the order they were raised.
        of the first counted cycle. The first integration is x - D[1].
      - ``adc_dc`` rows, each converting after the opposite full scale.
        ``tests/test_loop.py::test_dense_dc_sweep_within_bound`` (M = 32 and 128).
-       Sequencer reset controls in ``seq_bench``: pending.
+       ``seq_bench`` checks the reset and first-cycle controls at every half tick.
    * - R2
      - serious
      - The counted window was off by one. A frame of M + 1 decisions gives a 6 % gain
@@ -46,14 +46,15 @@ The findings are listed below in the order they were raised.
      - ``tests/test_loop.py::test_known_answer_osr32`` and
        ``test_window_off_by_one_misses``. ``tests/test_decimator.py`` rejects frames of
        M - 1 and M + 1 codes. ``adc_dc`` splits its record with the same check.
-       Frame checks in ``seq_bench``: pending.
+       ``seq_bench`` checks frame and code against the model's decisions at OSR 32 and
+       128.
    * - R3
      - serious
      - In reset both top plates sit at VCM, so a strobe would leave the comparator
        metastable and the sequencer would read X.
      - No strobe in reset, CMP ignored there, SAR register cleared.
-     - Row ``seq_reset_unknowns``: pending. The ``adc_dc`` record is read as 0 and 1 only
-       and fails on a mid-rail code bit.
+     - Row ``seq_reset_unknowns``, with CMP driven to X before, during and after reset.
+       The ``adc_dc`` record is read as 0 and 1 only and fails on a mid-rail code bit.
    * - R4
      - serious
      - A plain AC deck of a switched-capacitor loop has floating nodes, so its operating
@@ -100,7 +101,8 @@ The findings are listed below in the order they were raised.
      - moderate
      - The feedback-DAC mismatch term was overstated, and the floor on Cu had no basis.
      - Term budgeted at 30 uV or less. Cu is set by kT/C and OTA noise, floor 100 fF.
-     - The model's separate DAC-mismatch share: pending with the model.
+     - Stretch rows ``sndr_osr128_ideal_dac`` and ``dac_mismatch_share`` of the model
+       bench, which runs the same 20 draws with an ideal DAC at every corner.
    * - C1
      - serious
      - With reset held at power-up and static phases, the adder's switched-capacitor
@@ -128,7 +130,8 @@ The findings are listed below in the order they were raised.
 
 The first converter on transistors was reviewed in the same way, with its netlists,
 benches and clean-clone CI run. Cases D1 and D2 come from that review. D3 to D5 were found
-when the quantizer core was drawn and simulated extracted. Unlike section 2, the figures
+when the quantizer core was drawn and simulated extracted, and D6 when the model bench
+searched the comparator's offset. Unlike section 2, the figures
 below come from simulations, each named in ``doc/design_failures.rst``.
 
 .. list-table::
@@ -156,7 +159,8 @@ below come from simulations, each named in ``doc/design_failures.rst``.
      - Adder OTA at 1.5 times its first-cut currents and widths.
      - Project row ``adder_settling`` (at most 0.5 %, every corner) of ``ota_add_loop``,
        which loads the adder with the quantizer core itself. Inside the converter the
-       error is still several times larger, which stands open in ``signoff/pending``.
+       project row ``residue_return`` of the model bench fits it from the path record; it
+       is unmet and stands in ``signoff/pending``, and the model takes the fitted value.
        Failure note 2.8.
    * - D3
      - serious
@@ -180,5 +184,15 @@ below come from simulations, each named in ``doc/design_failures.rst``.
        thresholds, set for gamma = 0.86, were off their thresholds by up to 85 mV.
      - No trim of C2 or CI yet, since the DC rows hold. The residue bench inputs follow
        the extracted gamma of 0.736 at tt.
-     - ``quantizer_residue`` prints gamma at every corner. The loop model will take the
-       measured gamma and c.
+     - ``quantizer_residue`` prints gamma at every corner. The model bench fits gamma and
+       the loop coefficients in the converter at every corner, and the model takes them.
+   * - D6
+     - minor
+     - The comparator decides by its last state while the input is under about 10 mV:
+       a slow ramp flips the decision three times, with nominal devices. The SAR still
+       holds the true residue, since that is the charge left on the top plates.
+     - None yet. Equal inverters ahead of the output SR latch would change the drawn
+       core.
+     - The model bench's offset search, which finds the threshold with the memory
+       included. Open item ``comparator_memory`` in ``signoff/pending``. Failure note
+       6.2.

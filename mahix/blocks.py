@@ -1,20 +1,19 @@
 # ==============================================================================
 # blocks.py  block decks of the model bench and their measurements
 # ==============================================================================
-"""Stimulus writers and measurements for the decks that give the model its
-parameters. Each deck is in benches/; this module writes its stimulus file and
-reads its record.
+"""Unit files and measurements for the decks that give the model its
+parameters. Each deck is in benches/, and this module writes what the deck
+includes and reads what it records.
 """
 
 import numpy as np
 
-from mahix.decimator import VREF, level, step
-from mahix.stimulus import CYCLE, TICK, Source, fine_steps
+from mahix.decimator import level
 from mahix.waveforms import WaveformError, read_waveforms
 
-VCM = 0.9
-HIGH = 1.8
+TICK = 961.5e-9 / 8
 DRAWS = 20
+UNITS = 7
 
 
 class BlockError(ValueError):
@@ -58,73 +57,6 @@ def measure_comparator(path, draws=DRAWS):
                              f"{value * 1e3:+.3f} mV")
         offsets.append(value)
     return np.array(offsets)
-
-
-# ------------------------------------------------------------------------------
-# Feedback DAC, 20 draws
-# ------------------------------------------------------------------------------
-# Unit j of both sides steps from its low to its high reference at tick j + 1
-# (benches/model_dac.sp). The N-side switch opens first, so the two never
-# conduct together.
-
-UNITS = 7
-DAC_MAKE_DELAY = 3e-9
-
-
-def dac_step_time(unit):
-    return (unit + 1) * TICK
-
-
-def dac_stimulus():
-    cards = ["Vp1 p1 0 0"]
-    for unit in range(UNITS):
-        low = Source(f"Vdacn{unit}", f"dacn{unit}", HIGH)
-        high = Source(f"Vdacp{unit}", f"dacp{unit}", 0.0)
-        low.set(dac_step_time(unit), 0.0)
-        high.set(dac_step_time(unit) + DAC_MAKE_DELAY, HIGH)
-        cards += [low.card(), high.card()]
-    return "\n".join(cards) + "\n"
-
-
-def dac_columns(draws=DRAWS):
-    names = ["v(vrefp)", "v(vrefn)"]
-    for copy in range(1, draws + 1):
-        names += [f"i(v.x{copy}.vtp)", f"i(v.x{copy}.vtn)"]
-    return names
-
-
-def charge(waves, name, start, stop):
-    series = waves["time"]
-    inside = (series > start) & (series < stop)
-    points = np.concatenate(([start], series[inside], [stop]))
-    return float(np.trapezoid(np.interp(points, series, waves[name]), points))
-
-
-def measure_dac(path, draws=DRAWS):
-    """Unit capacitances of each draw, farads, one row of seven a side."""
-    try:
-        waves = read_waveforms(path, dac_columns(draws))
-    except WaveformError as error:
-        raise BlockError(str(error)) from None
-    if waves["time"][-1] < dac_step_time(UNITS) - 0.05 * TICK:
-        raise BlockError("the record ends before the last unit has settled")
-    results = []
-    for copy in range(1, draws + 1):
-        sides = []
-        for side in ("vtp", "vtn"):
-            units = []
-            for unit in range(UNITS):
-                start = dac_step_time(unit) - 0.05 * TICK
-                stop = start + TICK
-                vref = (average(waves, "v(vrefp)", stop) - average(waves, "v(vrefn)", stop))
-                units.append(abs(charge(waves, f"i(v.x{copy}.{side})", start, stop)) / vref)
-            sides.append(units)
-        units = np.array(sides)
-        if np.any(units < 50e-15) or np.any(units > 500e-15):
-            raise BlockError(f"draw {copy}: unit capacitances out of range "
-                             f"({units.min() * 1e15:.1f} to {units.max() * 1e15:.1f} fF)")
-        results.append(units)
-    return np.array(results)
 
 
 # ------------------------------------------------------------------------------

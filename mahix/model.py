@@ -26,7 +26,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from mahix.decimator import LEVELS, VREF, level, step
+from mahix.decimator import LEVELS, VREF, step
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE = 0.45
