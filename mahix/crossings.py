@@ -12,8 +12,10 @@ import datetime
 import hashlib
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from mahix import documents
+from mahix.configs import load_toml
 
 SHARED_KEYS = ("spice", "library", "cell", "bench")
 ROW_KEYS = ("figure", "min", "max", "unit")
@@ -33,11 +35,7 @@ class CrossingsError(ValueError):
 # ------------------------------------------------------------------------------
 
 def load_config(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CrossingsError(f"{path}: {error}") from error
+    return load_toml(path, CrossingsError)
 
 
 def differences(main, crossings):
@@ -230,11 +228,7 @@ def render(config_path, run_folder, corners, limits, results, source):
 
 
 def replace_block(text, block):
-    start = text.find(BEGIN)
-    stop = text.find(END)
-    if start < 0 or stop < start:
-        raise CrossingsError("the document has no generated-table markers")
-    return text[:start] + block + text[stop + len(END):]
+    return documents.replace_block(text, BEGIN, END, block, CrossingsError)
 
 
 def table(config_path, run_folder, document, source=None):

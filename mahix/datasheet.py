@@ -9,13 +9,14 @@ import math
 import re
 import subprocess
 import sys
-import textwrap
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from mahix import loopgain
+from mahix import documents
+from mahix.configs import load_toml
+from mahix.documents import list_table, paragraph
 from mahix.model import (CYCLE, FULL_SCALE, SEED, SINE_BINS, SPAN, ParameterError, decimate_rows,
                          load_parameters, simulate, sine_inputs, sine_sndr, sndr_db)
 
@@ -60,19 +61,11 @@ class DatasheetError(ValueError):
 # Configuration
 # ------------------------------------------------------------------------------
 
-def load_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
-
-
 def config_rows(path, root="."):
     """Rows of a configuration in order, included files first, each with its origin."""
-    config = load_toml(path)
+    config = load_toml(path, DatasheetError)
     included = config.get("include", [])
-    parts = [(load_toml(Path(root) / name), "specification")
+    parts = [(load_toml(Path(root) / name, DatasheetError), "specification")
              for name in ([included] if isinstance(included, str) else included)]
     parts.append((config, "project"))
     rows = [dict(row, origin=origin) for part, origin in parts for row in part.get("spec", [])]
@@ -222,18 +215,6 @@ def characteristics(values, table, rows, view):
 # Document
 # ------------------------------------------------------------------------------
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines
-
-
-def paragraph(*sentences):
-    return textwrap.wrap(" ".join(sentences), 90)
-
-
 def joined(names):
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
@@ -269,11 +250,7 @@ def render(lines, run, date, source, plots=()):
 
 
 def replace_block(text, block):
-    start = text.find(BEGIN)
-    stop = text.find(END)
-    if start < 0 or stop < start or text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise DatasheetError("the document has no single pair of generated characteristics markers")
-    return text[:start] + block + text[stop + len(END):]
+    return documents.replace_block(text, BEGIN, END, block, DatasheetError)
 
 
 def write_document(path, block):

@@ -155,21 +155,20 @@ def test_garbled_parameter_file_fails(tmp_path):
         load_parameters(path)
 
 
-def test_missing_parameter_fails(tmp_path):
-    path = tmp_path / "parameters.json"
-    Parameters().save(path)
-    data = json.loads(path.read_text())
+def drop_h(data):
     del data["h"]
-    path.write_text(json.dumps(data))
-    with pytest.raises(ParameterError):
-        load_parameters(path)
 
 
-def test_parameter_out_of_range_fails(tmp_path):
+def gamma_out_of_range(data):
+    data["gamma"] = 7.0
+
+
+@pytest.mark.parametrize("spoil", [drop_h, gamma_out_of_range])
+def test_missing_or_out_of_range_parameter_fails(tmp_path, spoil):
     path = tmp_path / "parameters.json"
     Parameters().save(path)
     data = json.loads(path.read_text())
-    data["gamma"] = 7.0
+    spoil(data)
     path.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         load_parameters(path)
