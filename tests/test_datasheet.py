@@ -204,7 +204,9 @@ def test_table_step(tmp_path):
     datasheet.table_step(run, CONFIG, ROOT, doc)
     text = (doc / "datasheet.rst").read_text()
     assert "     - 5.5713 mV\n     - ss_cold sample 1\n     - extracted\n     - met\n" in text
-    assert "from commit " in text or "over commit " in text
+    # the sentence is wrapped, so join its lines before looking for the commit
+    words = " ".join(text.split())
+    assert "from commit " in words or "over commit " in words
 
 
 def test_table_step_without_values(tmp_path):
