@@ -82,6 +82,44 @@ crossings: build
 	exit $$status
 
 # ------------------------------------------------------------------------------
+# Long records outside CI
+# ------------------------------------------------------------------------------
+# Each record is one signoff sim at tt on its own configuration. A miss still
+# writes the table, and then fails. The files that the runs read are stamped
+# first, because a circuit edited during a run of several hours would leave the
+# runs on different circuits.
+RECORDS       := benches/mahix_records.toml
+RECORDS_OUT   ?= build/records
+RECORDS_DOC   ?= doc/records.rst
+RECORDS_J     ?= 4
+RECORDS_MODEL ?=
+
+.PHONY: records-osr128 records-offset-gain
+
+records-osr128: build
+	$(PYTHON) -m mahix.records check $(CONFIG) $(RECORDS)
+	rm -rf $(RECORDS_OUT)/osr128
+	$(PYTHON) -m mahix.records stamp $(RECORDS_OUT)/osr128
+	status=0; \
+	$(SIGNOFF) sim $(RECORDS) adc_osr128 --corner tt -j $(RECORDS_J) \
+	    --out $(RECORDS_OUT)/osr128/sim || status=1; \
+	$(PYTHON) -m mahix.records osr128 $(RECORDS_OUT)/osr128 $(RECORDS_DOC) \
+	    $(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) || status=1; \
+	sed -n '/begin generated osr128/,/end generated osr128/p' $(RECORDS_DOC); \
+	exit $$status
+
+records-offset-gain: build
+	$(PYTHON) -m mahix.records check $(CONFIG) $(RECORDS)
+	rm -rf $(RECORDS_OUT)/offset_gain
+	$(PYTHON) -m mahix.records stamp $(RECORDS_OUT)/offset_gain
+	status=0; \
+	$(SIGNOFF) sim $(RECORDS) adc_dc --corner tt --samples 20 --at vin_fs=0.8 -j $(RECORDS_J) \
+	    --out $(RECORDS_OUT)/offset_gain/sim || status=1; \
+	$(PYTHON) -m mahix.records offset-gain $(RECORDS_OUT)/offset_gain $(RECORDS_DOC) --samples 20 || status=1; \
+	sed -n '/begin generated offset_gain/,/end generated offset_gain/p' $(RECORDS_DOC); \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Datasheet plots and characteristics table, from a sign-off run
 # ------------------------------------------------------------------------------
 DATASHEET_RUN     ?= build/signoff/mahix

@@ -14,14 +14,15 @@ import hashlib
 import re
 import subprocess
 import sys
-import textwrap
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from mahix import documents
 from mahix.adc_dc import FULL_SCALE, SPAN
+from mahix.configs import load_toml
 from mahix.decimator import VREF, decimate, read_codes, split_frames
+from mahix.documents import list_table, paragraph
 
 SHARED_KEYS     = ("spice", "library", "cell")
 SHARED_BENCHES  = ("adc_dc",)
@@ -50,11 +51,7 @@ class RecordsError(ValueError):
 # ------------------------------------------------------------------------------
 
 def load_config(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RecordsError(f"{path}: {error}") from error
+    return load_toml(path, RecordsError)
 
 
 def benches(config):
@@ -104,6 +101,15 @@ def stamp(run_folder, root="."):
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / STAMP).write_text(f"{inputs_digest(root)}\n{datetime.date.today().isoformat()}\n")
+
+
+def stamp_date(run_folder):
+    """Date of a stamp whose digest is not checked, for runs described by hand."""
+    stamped = Path(run_folder) / STAMP
+    lines = stamped.read_text().split() if stamped.is_file() else []
+    if len(lines) != 2:
+        raise RecordsError(f"{stamped} is missing or holds no date")
+    return lines[1]
 
 
 def provenance(run_folder, root="."):
@@ -312,18 +318,6 @@ def number(value, digits):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines
-
-
-def paragraph(*sentences):
-    return textwrap.wrap(" ".join(sentences), 90)
-
-
 def run_sentences(bench, date, source):
     return (f"The runs were made on {date} with ``signoff sim`` on ``benches/mahix_records.toml``"
             f" (testbench ``{bench}``, tt, 1.8 V, 27 C), from {source}.",
@@ -405,11 +399,8 @@ def render_offset_gain(run_folder, samples, date, source):
 
 
 def replace_block(text, record, block):
-    start = text.find(marker("begin", record))
-    stop = text.find(marker("end", record))
-    if start < 0 or stop < start:
-        raise RecordsError(f"the document has no generated {record} markers")
-    return text[:start] + block + text[stop + len(marker("end", record)):]
+    return documents.replace_block(text, marker("begin", record), marker("end", record), block,
+                                   RecordsError)
 
 
 def write_document(path, record, block):
@@ -452,9 +443,9 @@ def offset_gain_csv(path, samples):
 # ------------------------------------------------------------------------------
 
 def osr128_record(run_folder, document, model=None, csv_path=None, source=None):
-    date, stamped = provenance(run_folder)
+    date, source = (stamp_date(run_folder), source) if source else provenance(run_folder)
     points = osr128_points(run_folder, model=model)
-    write_document(document, "osr128", render_osr128(run_folder, points, date, source or stamped, model))
+    write_document(document, "osr128", render_osr128(run_folder, points, date, source, model))
     osr128_csv(csv_path or Path(run_folder) / "osr128.csv", points)
     failed = [f"{point['vin_fs']:g}" for point in points if point["failure"]]
     if failed:
@@ -463,9 +454,9 @@ def osr128_record(run_folder, document, model=None, csv_path=None, source=None):
 
 
 def offset_gain_record(run_folder, document, count, csv_path=None, source=None):
-    date, stamped = provenance(run_folder)
+    date, source = (stamp_date(run_folder), source) if source else provenance(run_folder)
     samples = mismatch_samples(run_folder, count)
-    write_document(document, "offset_gain", render_offset_gain(run_folder, samples, date, source or stamped))
+    write_document(document, "offset_gain", render_offset_gain(run_folder, samples, date, source))
     offset_gain_csv(csv_path or Path(run_folder) / "offset_gain.csv", samples)
     failed = [str(sample["sample"]) for sample in samples if sample["failure"]]
     if failed:
@@ -486,13 +477,13 @@ def main(argv=None):
     transfer.add_argument("document")
     transfer.add_argument("--model", help="model parameters file for the model column")
     transfer.add_argument("--csv")
-    transfer.add_argument("--source", help="the sources of a run made outside this tree")
+    transfer.add_argument("--source", help="the sources of the runs, in place of the stamp's check")
     spread = commands.add_parser("offset-gain")
     spread.add_argument("run_folder")
     spread.add_argument("document")
     spread.add_argument("--samples", type=int, default=20)
     spread.add_argument("--csv")
-    spread.add_argument("--source", help="the sources of a run made outside this tree")
+    spread.add_argument("--source", help="the sources of the runs, in place of the stamp's check")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "check":

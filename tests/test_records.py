@@ -358,6 +358,19 @@ def test_stamp_catches_a_changed_input(tmp_path):
         records.provenance(tmp_path / "run", tmp_path)
 
 
+def test_given_source_skips_the_digest_but_keeps_the_date(tmp_path):
+    osr128_run(tmp_path, 0.8, 5)
+    (tmp_path / "out" / records.STAMP).write_text("0" * 64 + "\n2026-01-02\n")
+    path = document(tmp_path)
+    with pytest.raises(records.RecordsError, match="no figure"):
+        records.osr128_record(tmp_path / "out", path, csv_path=tmp_path / "osr128.csv",
+                              source="commit 1234567 as described")
+    assert "on 2026-01-02" in path.read_text() and "from commit 1234567 as described" in path.read_text()
+    (tmp_path / "out" / records.STAMP).unlink()
+    with pytest.raises(records.RecordsError, match="no date"):
+        records.osr128_record(tmp_path / "out", path, source="commit 1234567")
+
+
 def test_missing_stamp_fails(tmp_path):
     with pytest.raises(records.RecordsError, match="missing"):
         records.provenance(tmp_path, tmp_path)
