@@ -339,7 +339,7 @@ def test_records_configuration_in_step():
 @pytest.mark.parametrize("old, new, key", [
     ('options = "num_threads=1"', 'options = "num_threads=1 reltol=1e-4"', r"\[spice\]"),
     ('parasitics = "c"', 'parasitics = "rc"', r"\[cell\]"),
-    ('post = "python3 -m mahix.adc_dc"\n', 'post = "python3 -m mahix.adc_dc --osr 32"\n', "bench adc_dc"),
+    ('post    = "python3 -m mahix.adc_dc"\n', 'post    = "python3 -m mahix.adc_dc --osr 32"\n', "bench adc_dc"),
 ])
 def test_records_configuration_out_of_step(tmp_path, old, new, key):
     config = edited(tmp_path, ROOT / "benches" / "mahix_records.toml", old, new)

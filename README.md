@@ -45,47 +45,20 @@ by `layout/mahix_quantizer.py` and simulated extracted in every run of the conve
 ## 2 Results
 
 The figures below are the worst over the corners and mismatch samples that each row names.
-They come from `.ci/run` on a clean clone of commit 506b03a, which ran `signoff run` on
+They come from `.ci/run` on a clean clone of commit @@COMMIT@@, which ran `signoff run` on
 `signoff/mahix.toml` and `signoff/mahix_quantizer.toml`. The quantizer core is simulated
-as extracted from its layout (C only) in every row, and the other blocks as schematics.
-The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C) and ff_cold
-(1.9 V, 0 C).
+as extracted from its layout (C only) in every converter row, and the other blocks as
+schematics. The model rows come from the behavioural model with the parameters that its
+bench measured at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C),
+ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C).
 
-| Row | Limit | Figure | At | Source |
-|---|---|---|---|---|
-| dc_error_typ, DC error, OSR 32, three points | ≤ 0.15 % of span | 0.0379 % | tt, vin_fs 0.8 | extracted core |
-| dc_error_corners, DC error, OSR 32, two points | ≤ 0.4 % of span | 0.0595 % | ff_cold, vin_fs -0.9 | extracted core |
-| power, analog with reference charge | ≤ 90 uW | 63.7 uW | tt, vin_fs -0.9 | extracted core |
-| pm_int_dm, integrator OTA, differential | ≥ 55 deg | 80.6 deg | ss_cold | schematic |
-| pm_int_cm, integrator OTA, CMFB | ≥ 55 deg | 78.4 deg | ss_hot | schematic |
-| pm_add_dm, adder OTA, differential | ≥ 55 deg | 59.8 deg | ss_cold | extracted core as load |
-| pm_add_cm, adder OTA, CMFB | ≥ 55 deg | 84.6 deg | ff_cold | extracted core as load |
-| startup, ready after the supply ramp | ≤ 20 us | 2.16 us | ss_cold | extracted core |
-| startup_cm_offset, common modes at 60 us | ≤ 20 mV | 8.4 mV | ss_cold | extracted core |
-| startup_bias_error, bias currents at 60 us | ≤ 5 % | 1.6 % | ss_cold | extracted core |
-| adder_settling, Va at the top-plate opening | ≤ 0.5 % | 0.32 % | ss_hot | extracted core as load |
-| residue_error, 20 mismatch samples a corner | ≤ 6 mV | 5.57 mV | ss_cold, sample 13 | extracted |
-| unit_cap_spread, SAR unit capacitors | stretch, no limit | 0.058 % sigma | tt | extracted |
-| ota_int_offset, integrator OTA offset | stretch, no limit | 4.76 mV sigma | tt | schematic |
-| mahix_quantizer residue_error, nominal devices | ≤ 6 mV | 1.91 mV | ff_cold | extracted |
+@@TABLE@@
 
-The rows startup_cm_offset, startup_bias_error, adder_settling and ota_int_offset are the
-project's own, and so is the last row, which `signoff/mahix_quantizer.toml` holds on the
-core alone. The others are the specification's. The residue error of the
-80 samples averages 2.7 to 3.1 mV at each corner, and its worst case at ss_cold leaves
-0.43 mV of margin. Inside the converter the adder leaves several times the settling error
-that its bench row shows, a gap whose cause is not found yet (`adder_settling_converter`
-in `signoff/pending`). The model rows (SNDR and agreement) and the sequencer's own bench and
-flow rows are not built yet. They stand in `signoff/pending` with every other open item,
-so the sign-off of `mahix` ends SIGNOFF OPEN, never SIGNOFF PASS, until they are done. The
-core's own configuration ends SIGNOFF PASS.
+@@RESULTS_TEXT@@
 
-The same run applies two planted faults. `tests/faults/quantizer_bit1_unit_on_bit2.patch`
-wires one P-side bit-1 unit to the bit-2 plate in both the netlist and the layout, so LVS
-still matches. The residue error rises to 91 to 100 mV in all 80 samples, and the residue
-row catches it. `tests/faults/layout_bit1_to_bit2.patch` makes the same slip in the layout
-alone, and LVS reports the bit-1 and bit-2 capacitors of the P side as 25 and 125 um²
-against 50 and 100 um².
+The same run applies four planted faults, each a patch to a copy of the tree.
+
+@@FAULTS@@
 
 ## 3 Quantizer core layout
 
@@ -102,8 +75,9 @@ with the comparator's tail device on the array's axis.
 
 ![Quantizer core](doc/mahix_quantizer.png)
 
-The drawn core is summarised below. The figures come from the run of section 2 and from
-the netlist that it extracted, C only.
+The drawn core is summarised below. The figures come from the clean-clone CI run of commit
+506b03a and from the netlist that it extracted, C only. The core's layout script has not
+changed since.
 
 | Item | Figure |
 |---|---|
@@ -127,11 +101,35 @@ with and without `--schematic`, on commit 03b6021.
 | ss_hot | 1.14 mV | 1.84 mV |
 | ff_cold | 1.59 mV | 1.91 mV |
 
-## 4 Set-up and use
+## 4 Model and sequencer
+
+The behavioural model (`mahix/model.py`) runs the loop of the plan's relations with one term
+for each measured effect: integrator leakage and gain, Vi still moving at the top-plate
+opening, the adder's residue return and gain, the quantizer attenuation gamma, the
+feedback-DAC and SAR unit weights of 20 mismatch draws, comparator offsets, and kT/C and OTA
+noise. Its command bench `model` (`mahix/model_bench.py`) simulates the blocks at each
+corner through the sign-off header and netlist: the whole converter on a ramp for the loop
+terms (`benches/model_path.sp`), one kit MIM device for each unit capacitor of the netlist
+with mismatch on (`benches/model_caps.sp`), 20 comparators with mismatch on
+(`benches/model_comparator.sp`) and `.noise` of each OTA in its ph2 network
+(`benches/model_noise.sp`). ngspice has no periodic noise analysis, so the OTA noise is an
+estimate from `.noise`, and the bench prints that it is. With `vin_fs` set, the bench also
+runs its own `adc_dc` conversion and compares the model with it. `doc/datasheet.rst`
+section 8 lists the terms, and `doc/records.rst` holds the longer transistor records.
+
+The sequencer `rtl/mahix_seq.sv` has a self-checking Icarus testbench, `tb/mahix_seq_tb.sv`
+(bench `seq_bench`), which checks every output at every half tick against the timing table,
+with CMP from the model's decisions, and counts unknown outputs after a reset with CMP at X.
+`flow/seq_flow.sh` (bench `seq_flow`) runs the stock OpenROAD flow for sky130hd through
+detailed routing and times the routed block at the slow and fast Liberty corners with a
+5 % derate.
+
+## 5 Set-up and use
 
 MAHIX needs `signoff`, the project's sign-off tool, together with ngspice 45 with XSPICE
-and d_cosim, Icarus Verilog, GNU make, Magic, netgen, KLayout, Python 3.11 and the SKY130
-kit under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+and d_cosim, Icarus Verilog, GNU make, git, Magic, netgen, KLayout, Python 3.11, the SKY130
+kit under `$PDK_ROOT`, and OpenROAD and Yosys with the stock OpenROAD flow under
+`$FLOW_HOME` for the sequencer flow. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything which failed stands in `signoff/pending`.
 
 On a fresh machine two commands do the whole set-up.
@@ -143,13 +141,16 @@ make test    # builds the gm/ID tables, the sequencer and the core's GDS, then r
 
 `make sim VIN_FS=-0.9` converts another input. `make layout` draws the quantizer core,
 `make layout-plot` redraws its picture in `doc/`, and `make crossings` runs the crossings
-outside CI (`doc/crossings.rst`). `make signoff` runs the converter's sign-off, and
+outside CI (`doc/crossings.rst`). `make records-osr128` and `make records-offset-gain`
+run the two long transistor records outside CI (`doc/records.rst`), and
+`make datasheet DATASHEET_RUN=<run folder>` draws the datasheet's curves and its
+characteristics table from a sign-off run. `make signoff` runs the converter's sign-off, and
 `.ci/run` installs what it needs, runs `make test`, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. The Python packages are numpy,
 scipy, pytest, matplotlib and gdstk (`requirements.txt`). The picture script uses the
 klayout module (`pip install klayout`).
 
-## 5 Control and timing
+## 6 Control and timing
 
 The sequencer takes the 8.32 MHz clock, an active-low reset, the OSR pin (low for 32, high
 for 128) and the comparator decision. It drives the control bus of the analog blocks
@@ -166,7 +167,7 @@ frame mark would already have been sampled for cycle 1, which costs 2/(M + 1) of
 channel difference. While rst_n is low both OTAs hold their CMFB capacitors preset, so the
 first conversion after power-up starts from the design common mode.
 
-## 6 Run times
+## 7 Run times
 
 The CPU times below come from one run of each testbench at tt on commit cc965fe, read from
 the ngspice processes every 2 s. The runs went together, at most five at a time on the
