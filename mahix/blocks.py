@@ -254,17 +254,22 @@ def fit(columns, target, names):
     return dict(zip(names, coefficients.tolist())), float(np.sqrt(np.mean(left ** 2)))
 
 
-def fit_path(rows):
-    """Stage coefficients of the loop from one record of the signal path."""
+def fit_path(rows, feedback=None):
+    """Stage coefficients of the loop from one record of the signal path.
+
+    feedback gives the integrator's own level for each code, as the drawn unit
+    sizes set it, in place of the ideal level of the row.
+    """
     if len(rows) < PATH_MIN_CYCLES:
         raise BlockError(f"{len(rows)} cycles are too few to fit the path")
     get = {key: np.array([row[key] for row in rows]) for key in rows[0]}
+    returned = get["level"] if feedback is None else np.asarray(feedback)[get["code"].astype(int)]
     ones = np.ones(len(rows) - 1)
     later = slice(1, None)
     earlier = slice(None, -1)
 
     integrator, integrator_rms = fit(
-        [get["vi"][earlier], get["x_int"][earlier] - get["level"][earlier], ones],
+        [get["vi"][earlier], get["x_int"][earlier] - returned[earlier], ones],
         get["vi"][later], ["a", "b", "c0"])
     step = get["vi"][later] - get["vi"][earlier]
     shortfall, shortfall_rms = fit([-step], get["vi_seen"][later] - get["vi"][later], ["s"])

@@ -134,7 +134,8 @@ def read_table(path):
         raise DatasheetError(f"{path}: columns {header}, expected {TABLE_FIELDS}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        # a bar inside a cell is escaped, as in \|1 - h\|
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
         if len(cells) != len(header):
             raise DatasheetError(f"{path}: row of {len(cells)} cells under {len(header)} headings")
         rows.append(dict(zip(header, cells)))

@@ -24,8 +24,9 @@ import numpy as np
 
 from mahix import blocks
 from mahix.adc_dc import COLUMNS as ADC_COLUMNS, FULL_SCALE, SPAN, WAVEFORMS, evaluate
-from mahix.model import (BOLTZMANN, ParameterError, Parameters, decimate_rows, sampling_noise,
-                         simulate, sine_sndr)
+from mahix.decimator import VREF
+from mahix.model import (BOLTZMANN, ParameterError, Parameters, dac_levels, decimate_rows,
+                         sampling_noise, simulate, sine_sndr)
 from mahix.waveforms import WaveformError, read_waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,10 +98,21 @@ def printed(text, name):
 # Parameters
 # ------------------------------------------------------------------------------
 
+def drawn_weights(netlist):
+    """Feedback-DAC unit weights that the drawn sizes give, P and N sides averaged."""
+    units = blocks.netlist_units(Path(netlist).read_text())
+    areas = np.array([np.mean([sum(w * l for w, l in units[("dac", side, unit)]) for side in "pn"])
+                      for unit in range(blocks.UNITS)])
+    return (areas / areas.sum()).tolist()
+
+
 def path_parameters(folder, header, netlist):
     run_deck(folder, "model_path", deck_body("model_path.sp"), header, netlist,
              record="model_path.txt")
-    return blocks.fit_path(blocks.path_cycles(folder / "model_path.txt"))
+    rows = blocks.path_cycles(folder / "model_path.txt")
+    # the path runs with nominal devices, so its DAC returns the drawn levels
+    feedback = dac_levels([drawn_weights(netlist)], VREF)[0]
+    return blocks.fit_path(rows, feedback)
 
 
 def unit_draws(folder, header, netlist):
@@ -139,11 +151,13 @@ def mean_unit(units, block, bit):
                           if name == block and key == bit for value in values]))
 
 
-def assemble(path, temperature, corner, units=None, offsets=None, noise=None):
-    """Model parameters from the block results; nominal draws where none are given."""
+def assemble(path, temperature, corner, units=None, offsets=None, noise=None, drawn=None):
+    """Model parameters from the block results; the drawn DAC where no draws are given."""
     parameters = Parameters(corner=corner, temperature=temperature,
                             **{key: path[key] for key in
                                ("a", "b", "c0", "s", "h", "g", "c1", "k", "gamma", "e0")})
+    if drawn is not None:
+        parameters.dac_weights = [drawn]
     notes = {"fit_rms_v": path["rms"], "path_cycles": path["cycles"]}
     if units is not None:
         parameters.dac_weights = weights(units, "dac", range(blocks.UNITS))
@@ -176,10 +190,10 @@ def assemble(path, temperature, corner, units=None, offsets=None, noise=None):
     return parameters.check()
 
 
-def nominal(parameters):
-    """The same parameters with nominal devices: ideal unit weights, no offset."""
+def nominal(parameters, drawn=None):
+    """The same parameters with nominal devices: drawn unit weights, no offset."""
     values = dict(vars(parameters))
-    values.update(dac_weights=[[1 / blocks.UNITS] * blocks.UNITS],
+    values.update(dac_weights=[drawn or [1 / blocks.UNITS] * blocks.UNITS],
                   sar_weights=[[4 / 7, 2 / 7, 1 / 7]], offsets=[0.0])
     return Parameters(**values)
 
@@ -196,12 +210,12 @@ def report_parameters(parameters):
     print(f"coefficient c = {parameters.g * parameters.b / parameters.gamma:.4f}")
 
 
-def sndr_figures(parameters):
+def sndr_figures(parameters, drawn=None):
     draws = range(parameters.draws)
     with_dac = sine_sndr(parameters, 128, draws)
     ideal_dac = sine_sndr(parameters, 128, draws, ideal_dac=True)
     short = sine_sndr(parameters, 32, draws)
-    nominal_128 = sine_sndr(nominal(parameters), 128, [0])[0]
+    nominal_128 = sine_sndr(nominal(parameters, drawn), 128, [0])[0]
     offsets = np.asarray(parameters.offsets)
     print("OTA noise terms are estimates from .noise (no periodic noise analysis in ngspice)")
     print(f"noise per cycle: integrator {parameters.noise_integrator * 1e6:.1f} uV, "
@@ -250,8 +264,9 @@ def main():
     vin_fs = os.environ.get("SIGNOFF_VIN_FS")
     try:
         path = path_parameters(folder, header, netlist)
+        drawn = drawn_weights(netlist)
         if vin_fs is not None:
-            parameters = assemble(path, temperature, corner)
+            parameters = assemble(path, temperature, corner, drawn=drawn)
             parameters.save(folder / PARAMETERS)
             report_parameters(parameters)
             agreement(folder, header, netlist, parameters, float(vin_fs))
@@ -262,7 +277,7 @@ def main():
         parameters = assemble(path, temperature, corner, units, offsets, noise)
         parameters.save(folder / PARAMETERS)
         report_parameters(parameters)
-        sndr_figures(parameters)
+        sndr_figures(parameters, drawn)
     except (BenchError, blocks.BlockError, ParameterError, WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

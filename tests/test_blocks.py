@@ -155,3 +155,16 @@ def test_printed_figure():
 def test_printed_figure_garbled_fails(text):
     with pytest.raises(BenchError):
         printed(text, "int_gain")
+
+
+def test_path_fit_takes_the_drawn_feedback_levels():
+    drawn = np.array([(2 * code - 7) / 7 * 0.9 for code in range(8)])
+    drawn[4:] += 5e-3
+    rows = synthetic_rows(TRUE)
+    vi = 0.0
+    for index, row in enumerate(rows):
+        if index > 0:
+            previous = rows[index - 1]
+            vi = TRUE["a"] * vi + TRUE["b"] * (previous["x_int"] - drawn[previous["code"]]) + TRUE["c0"]
+        row["vi"] = row["vi_seen"] = vi
+    assert blocks.fit_path(rows, drawn)["a"] == pytest.approx(TRUE["a"], abs=1e-6)

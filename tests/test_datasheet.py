@@ -308,3 +308,13 @@ def test_model_dc_error_ideal_bound():
     bound = (2 * 0.9 / 7) / (32 * 33) / 0.9 * 100
     errors = datasheet.model_dc_error(Parameters(), 32, np.linspace(-0.45, 0.45, 2001))
     assert 0.9 * bound < np.max(np.abs(errors)) <= bound * 1.001
+
+
+def test_table_row_with_a_bar_in_its_description(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                    "|---|---|---|---|---|---|---|---|\n"
+                    "| Error, \\|1 - h\\| of the fit | at most 0.5 | 2.054 | % | ff_cold | 0.7 | 2.054 | open |\n")
+    row = datasheet.read_table(path)[0]
+    assert row["Row"] == "Error, |1 - h| of the fit"
+    assert row["Worst"] == "2.054"

@@ -45,20 +45,71 @@ by `layout/mahix_quantizer.py` and simulated extracted in every run of the conve
 ## 2 Results
 
 The figures below are the worst over the corners and mismatch samples that each row names.
-They come from `.ci/run` on a clean clone of commit @@COMMIT@@, which ran `signoff run` on
+They come from `.ci/run` on a clean clone of commit e83efad, which ran `signoff run` on
 `signoff/mahix.toml` and `signoff/mahix_quantizer.toml`. The quantizer core is simulated
 as extracted from its layout (C only) in every converter row, and the other blocks as
 schematics. The model rows come from the behavioural model with the parameters that its
 bench measured at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C),
 ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C).
 
-@@TABLE@@
+| Row | Limit | Figure | At | Source |
+|---|---|---|---|---|
+| dc_error_typ, DC error, OSR 32, three points | ≤ 0.15 % of span | 0.0379 % | tt, vin_fs 0.8 | extracted core |
+| dc_error_corners, DC error, OSR 32, two points | ≤ 0.4 % of span | 0.0595 % | ff_cold, vin_fs -0.9 | extracted core |
+| power, analog with reference charge | ≤ 90 uW | 63.7 uW | tt, vin_fs -0.9 | extracted core |
+| pm_int_dm, integrator OTA, differential | ≥ 55 deg | 80.6 deg | ss_cold | schematic |
+| pm_int_cm, integrator OTA, CMFB | ≥ 55 deg | 78.4 deg | ss_hot | schematic |
+| pm_add_dm, adder OTA, differential | ≥ 55 deg | 59.8 deg | ss_cold | extracted core as load |
+| pm_add_cm, adder OTA, CMFB | ≥ 55 deg | 84.6 deg | ff_cold | extracted core as load |
+| startup, ready after the supply ramp | ≤ 20 us | 2.16 us | ss_cold | extracted core |
+| residue_error, 20 mismatch samples a corner | ≤ 6 mV | 5.57 mV | ss_cold, sample 13 | extracted |
+| unit_cap_spread, SAR unit capacitors | stretch, no limit | 0.058 % sigma | tt | extracted |
+| sndr_osr128, median of 20 draws | ≥ 62 dB | 77.4 dB | ss_hot | model |
+| model_agreement, three DC conversions | ≤ 0.1 % of span | 0.054 % | tt, vin_fs -0.9 and 0.1 | model and extracted core |
+| sndr_osr128_nominal | stretch, ≥ 68 dB | 78.4 dB | tt | model |
+| sndr_osr32, median of 20 draws | stretch, ≥ 58 dB | 64.8 dB | ff_cold | model |
+| seq_bench_failures | 0 | 0 | | RTL |
+| seq_reset_unknowns | 0 | 0 | | RTL |
+| seq_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 27.97 ns | slow | routed sky130hd |
+| seq_hold_slack, slow and fast, 5 % derate | ≥ 0 ns | 0.112 ns | fast | routed sky130hd |
+| seq_route_violations | 0 | 0 | | routed sky130hd |
+| startup_cm_offset, common modes at 60 us | ≤ 20 mV | 8.4 mV | ss_cold | extracted core |
+| startup_bias_error, bias currents at 60 us | ≤ 5 % | 1.6 % | ss_cold | extracted core |
+| adder_settling, Va at the top-plate opening | ≤ 0.5 % | 0.32 % | ss_hot | extracted core as load |
+| residue_return, \|1 - h\| inside the converter | ≤ 0.5 % | 2.05 % (unmet) | ff_cold | extracted core |
+| sndr_osr128_ideal_dac, same draws, ideal DAC | stretch, no limit | 78.0 to 78.8 dB | all corners | model |
+| dac_mismatch_share | stretch, no limit | 0.59 to 0.83 dB | all corners | model |
+| ota_int_offset, integrator OTA offset | stretch, no limit | 4.76 mV sigma | tt | schematic |
+| mahix_quantizer residue_error, nominal devices | ≤ 6 mV | 1.91 mV | ff_cold | extracted |
 
-@@RESULTS_TEXT@@
+The rows from startup_cm_offset down are the project's own, and so is the last row, which
+`signoff/mahix_quantizer.toml` holds on the core alone. The others are the
+specification's, and every one of them is met. The model's SNDR at OSR 128 is 77.4 to
+77.9 dB over the corners, 15 dB above its row, and its DAC-mismatch share is under 1 dB.
+The DC agreement moves by one code in the last position of a frame, 0.054 % of the span,
+at -0.9 and 0.1 of full scale, and all 32 codes agree at 0.8. The project's row
+`residue_return` is not met: the adder returns the held residue 0.7 to 2.1 % off inside
+the converter, against 0.5 %, with about 1 % of uncertainty in the fit. It stands in
+`signoff/pending` with the other open items, so the sign-off of `mahix` ends SIGNOFF OPEN.
+The core's own configuration ends SIGNOFF PASS.
 
 The same run applies four planted faults, each a patch to a copy of the tree.
 
-@@FAULTS@@
+- `tests/faults/quantizer_bit1_unit_on_bit2.patch` wires one P-side bit-1 unit to the
+  bit-2 plate in both the netlist and the layout, so LVS still matches. The residue row
+  catches it.
+- `tests/faults/layout_bit1_to_bit2.patch` makes the same slip in the layout alone, and
+  LVS of `mahix_quantizer` catches it.
+- `tests/faults/seq_bit1_kept_on_high.patch` keeps SAR bit 1 on the wrong CMP level.
+  `seq_bench` counted 15 365 failures.
+- `tests/faults/dac_unit3_wide.patch` draws one feedback-DAC unit 10 % wide. In the run of
+  commit e83efad the model's SNDR fell to 52.8 dB at ss_cold, but at the other three
+  corners the path fit, which then took the ideal DAC levels, read an integrator leakage
+  above 1 and the bench stopped on its range check, so signoff did not count the fault
+  as caught and `.ci/run` failed on it. The fit now takes the levels that the drawn unit
+  sizes give. Refitted from the same records, the leakage is 0.9992 to 1.0001 at all four
+  corners, and the model's SNDR at tt is 52.9 dB. This last change has not been through
+  a whole `.ci/run`.
 
 ## 3 Quantizer core layout
 
@@ -184,10 +235,11 @@ whole-converter run and 15 s for a residue run.
 | ota_int_offset, 20 samples | under 1 s each |
 
 The whole-converter runs meet their budget. The residue runs on the extracted core do
-not, and stand as `cpu_budget` in `signoff/pending`. The `.ci/run` of section 2 took
-236 CPU minutes and 41.7 minutes of wall time on 8 cores, 35 of them in the specification
-rows of `mahix` and 6 in its planted fault, while `make crossings` ran three simulations
-at a time beside it. The CPU time is within the plan's 240 minutes, and the wall time of
-that run is over the 30 minutes that CI aims at. A second clean-clone run, of commit
-be30c46 with nothing beside it, gave the same figures in 39.7 minutes of wall time, 33 of
-them in the specification rows and 6 in the planted fault.
+not, and stand as `cpu_budget` in `signoff/pending`. In the `.ci/run` of section 2,
+alone on the 8-core machine, the specification rows of `mahix` took 2679 s of wall time
+and its three planted faults 1055 s, and the whole run 3803 s (63 minutes), against the
+30 minutes that CI aims at. There, with eight runs at a time, an `adc_dc` run took about
+14 minutes of wall time. The model bench takes about 7 CPU minutes at one corner (the
+path record about 4 of them, the comparator draws 1) and about 20 with `vin_fs`, where
+it also runs its own `adc_dc` conversion. The sequencer flow took 595 CPU seconds on two
+cores (385 s of wall time) in a run on its own.
