@@ -108,8 +108,9 @@ The same run applies four planted faults, each a patch to a copy of the tree.
   above 1 and the bench stopped on its range check, so signoff did not count the fault
   as caught and `.ci/run` failed on it. The fit now takes the levels that the drawn unit
   sizes give. Refitted from the same records, the leakage is 0.9992 to 1.0001 at all four
-  corners, and the model's SNDR at tt is 52.9 dB. This last change has not been through
-  a whole `.ci/run`.
+  corners, and the model's SNDR at tt is 52.9 dB. A `signoff sim` of the model bench at
+  ss_hot on a patched copy of commit 636c8d0 then completed and gave 52.6 dB. This last
+  change has not been through a whole `.ci/run`.
 
 ## 3 Quantizer core layout
 
