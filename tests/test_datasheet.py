@@ -222,13 +222,13 @@ def test_table_step_without_values(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_dc_point():
-    x, error = datasheet.dc_point(CASES / "datasheet_adc_dc_post.log")
+    x, error = datasheet.dc_point(CASES / "datasheet_adc_dc_post.txt")
     assert x == pytest.approx(0.045)
     assert error == pytest.approx((43.5877 - 45.0) / 900 * 100, abs=1e-9)
 
 
 def test_dc_point_garbled(tmp_path):
-    source = CASES / "datasheet_adc_dc_post.log"
+    source = CASES / "datasheet_adc_dc_post.txt"
     with pytest.raises(datasheet.DatasheetError, match="expected one"):
         datasheet.dc_point(edited(tmp_path, source, "x_hat 43.5877 mV", "x_hat 43.5877 V"))
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
@@ -238,7 +238,7 @@ def test_dc_point_garbled(tmp_path):
 
 
 def test_residue_log():
-    cycles, worst = datasheet.residue_errors(CASES / "datasheet_residue_post.log")
+    cycles, worst = datasheet.residue_errors(CASES / "datasheet_residue_post.txt")
     assert len(cycles) == 15
     assert cycles[0] == pytest.approx(2.234) and cycles[-1] == pytest.approx(-0.178)
     assert worst == pytest.approx(2.4479)
@@ -246,11 +246,11 @@ def test_residue_log():
 
 def test_residue_log_wrong_worst():
     with pytest.raises(datasheet.DatasheetError, match="largest cycle error"):
-        datasheet.residue_errors(CASES / "datasheet_residue_wrong.log")
+        datasheet.residue_errors(CASES / "datasheet_residue_wrong.txt")
 
 
 def test_residue_log_without_figure(tmp_path):
-    path = edited(tmp_path, CASES / "datasheet_residue_post.log", "residue_error_mv = 2.4479\n", "")
+    path = edited(tmp_path, CASES / "datasheet_residue_post.txt", "residue_error_mv = 2.4479\n", "")
     with pytest.raises(datasheet.DatasheetError, match="residue_error_mv"):
         datasheet.residue_errors(path)
 
