@@ -98,25 +98,23 @@ def printed(text, name):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def drawn_weights(netlist):
+def drawn_weights(units):
     """Feedback-DAC unit weights that the drawn sizes give, P and N sides averaged."""
-    units = blocks.netlist_units(Path(netlist).read_text())
     areas = np.array([np.mean([sum(w * l for w, l in units[("dac", side, unit)]) for side in "pn"])
                       for unit in range(blocks.UNITS)])
     return (areas / areas.sum()).tolist()
 
 
-def path_parameters(folder, header, netlist):
+def path_parameters(folder, header, netlist, drawn):
     run_deck(folder, "model_path", deck_body("model_path.sp"), header, netlist,
              record="model_path.txt")
     rows = blocks.path_cycles(folder / "model_path.txt")
     # the path runs with nominal devices, so its DAC returns the drawn levels
-    feedback = dac_levels([drawn_weights(netlist)], VREF)[0]
+    feedback = dac_levels([drawn], VREF)[0]
     return blocks.fit_path(rows, feedback)
 
 
-def unit_draws(folder, header, netlist):
-    units = blocks.netlist_units(Path(netlist).read_text())
+def unit_draws(folder, header, units):
     text, keys = blocks.caps_units_file(units)
     (folder / "model_caps_units.sp").write_text(text)
     run_deck(folder, "model_caps", deck_body("model_caps.sp"), header, mismatch=True,
@@ -263,18 +261,19 @@ def main():
         return 1
     vin_fs = os.environ.get("SIGNOFF_VIN_FS")
     try:
-        path = path_parameters(folder, header, netlist)
-        drawn = drawn_weights(netlist)
+        units = blocks.netlist_units(Path(netlist).read_text())
+        drawn = drawn_weights(units)
+        path = path_parameters(folder, header, netlist, drawn)
         if vin_fs is not None:
             parameters = assemble(path, temperature, corner, drawn=drawn)
             parameters.save(folder / PARAMETERS)
             report_parameters(parameters)
             agreement(folder, header, netlist, parameters, float(vin_fs))
             return 0
-        units = unit_draws(folder, header, netlist)
+        draws = unit_draws(folder, header, units)
         offsets = comparator_draws(folder, header, netlist)
         noise = ota_noise(folder, header, netlist)
-        parameters = assemble(path, temperature, corner, units, offsets, noise)
+        parameters = assemble(path, temperature, corner, draws, offsets, noise)
         parameters.save(folder / PARAMETERS)
         report_parameters(parameters)
         sndr_figures(parameters, drawn)
