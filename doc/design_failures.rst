@@ -254,3 +254,19 @@ path, but ngspice fills in no ``$ROOT`` of its own. The model bench's own copy o
 ``adc_dc`` deck therefore ran without its sequencer: RSTWIN never rose and no conversion
 completed. The bench now writes the included bench files in place, with ``$ROOT`` filled
 in, as signoff does.
+
+6.5 Path fit with ideal DAC levels
+----------------------------------
+The path fit first took the ideal feedback levels. In the clean-clone CI run of commit
+e83efad the planted fault that draws one DAC unit 10 % wide made the fit read an
+integrator leakage of 1.007 to 1.020, and at three corners the bench stopped on its range
+check, so signoff did not count the fault as caught. The fit now takes the levels that the
+drawn unit sizes give. Refitted from the same records, the leakage is 0.9992 to 1.0001,
+and a ``signoff sim`` of the model bench at ss_hot on a patched copy gave 52.6 dB.
+
+6.6 Time-outs on a shared machine
+---------------------------------
+A first clean-clone CI run shared the machine with the two long records, up to 12
+simulations on 8 cores, and all eight ``adc_dc`` runs of its first batch reached signoff's
+default limit of 30 minutes. ``adc_dc`` and ``startup`` now have 60 minutes and ``model``
+90. Alone on the machine, the run of e83efad took about 14 minutes for each ``adc_dc`` run.
