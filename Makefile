@@ -94,7 +94,7 @@ RECORDS_DOC   ?= doc/records.rst
 RECORDS_J     ?= 4
 RECORDS_MODEL ?=
 
-.PHONY: records-osr128 records-offset-gain
+.PHONY: records-osr128 records-offset-gain records-sine128 records-sine32
 
 records-osr128: build
 	$(PYTHON) -m mahix.records check $(CONFIG) $(RECORDS)
@@ -117,6 +117,22 @@ records-offset-gain: build
 	    --out $(RECORDS_OUT)/offset_gain/sim || status=1; \
 	$(PYTHON) -m mahix.records offset-gain $(RECORDS_OUT)/offset_gain $(RECORDS_DOC) --samples 20 || status=1; \
 	sed -n '/begin generated offset_gain/,/end generated offset_gain/p' $(RECORDS_DOC); \
+	exit $$status
+
+# Every conversion of a sine record is its own run from reset, so all of them
+# run at once, one core each.
+SINE_J ?= 8
+
+records-sine128 records-sine32: records-sine%: build
+	$(PYTHON) -m mahix.records check $(CONFIG) $(RECORDS)
+	rm -rf $(RECORDS_OUT)/sine$*
+	$(PYTHON) -m mahix.records stamp $(RECORDS_OUT)/sine$*
+	status=0; \
+	$(SIGNOFF) sim $(RECORDS) adc_sine$* --corner tt -j $(SINE_J) \
+	    --out $(RECORDS_OUT)/sine$*/sim || status=1; \
+	$(PYTHON) -m mahix.records sine $(RECORDS_OUT)/sine$* $(RECORDS_DOC) --osr $* \
+	    $(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) || status=1; \
+	sed -n '/begin generated sine$*/,/end generated sine$*/p' $(RECORDS_DOC); \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -20,6 +20,7 @@ MAHIX converter DC bench
 .param osr_level = 0
 
 .include $ROOT/benches/adc_stimulus.sp
+.include $ROOT/benches/adc_channel.sp
 
 * ------------------------------------------------------------------------------
 * Run

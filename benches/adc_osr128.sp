@@ -20,6 +20,7 @@ MAHIX converter OSR 128 DC bench
 .param osr_level = {vdd}
 
 .include $ROOT/benches/adc_stimulus.sp
+.include $ROOT/benches/adc_channel.sp
 
 * ------------------------------------------------------------------------------
 * Run

@@ -1,7 +1,8 @@
 * ==============================================================================
 * adc_stimulus.sp  sources, sequencer and converter of the conversion benches
 * ==============================================================================
-* Expects tick, vcm, t_run, osr_level, x_first and x_second from the deck.
+* Expects tick, vcm, t_run and osr_level from the deck, and the input channel
+* (vinp_s, vinn_s) from adc_channel.sp or the deck's own sources.
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -17,27 +18,6 @@ RREFN refn_s vrefn 50
 RVCM  vcm_s  vcm   50
 
 IBIAS vdda ibias 100n
-
-* ------------------------------------------------------------------------------
-* Input channel
-* ------------------------------------------------------------------------------
-* The channel changes at the rising edge of RSTWIN that starts the second
-* conversion. The first flop is armed by the first fall of RSTWIN, and the
-* second takes its state at the next rise.
-ASEL1 one  rstwin_n null null armed  null sel_dff
-ASEL2 armed rstwin  null null second null sel_dff
-AINV  rstwin rstwin_n inv
-AONE  one high
-.model sel_dff d_dff(ic=0)
-.model inv     d_inverter
-.model high    d_pullup
-ASELA [second] [sel] step_bridge
-.model step_bridge dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-
-BVINP vinp_s 0 V = {vcm} + 0.5 * ({x_first} + ({x_second} - {x_first}) * v(sel))
-BVINN vinn_s 0 V = {vcm} - 0.5 * ({x_first} + ({x_second} - {x_first}) * v(sel))
-RVINP vinp_s vinp 1k
-RVINN vinn_s vinn 1k
 
 * ------------------------------------------------------------------------------
 * Sequencer
