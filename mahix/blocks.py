@@ -273,7 +273,12 @@ def fit_path(rows, feedback=None):
         get["vi"][later], ["a", "b", "c0"])
     step = get["vi"][later] - get["vi"][earlier]
     shortfall, shortfall_rms = fit([-step], get["vi_seen"][later] - get["vi"][later], ["s"])
+    # The adder settles in series with the integrator, so Va at the opening
+    # also lags the step of Vi within the phase; q carries that lag.
     adder, adder_rms = fit(
+        [get["residue"][earlier], -get["vi_seen"][later], step, ones],
+        get["va"][later], ["h", "g", "q", "c1"])
+    _, adder_no_step_rms = fit(
         [get["residue"][earlier], -get["vi_seen"][later], ones],
         get["va"][later], ["h", "g", "c1"])
     quantizer, quantizer_rms = fit(
@@ -281,5 +286,6 @@ def fit_path(rows, feedback=None):
         get["residue"], ["k", "gamma", "e0"])
     return {**integrator, **shortfall, **adder, **quantizer,
             "rms": {"integrator": integrator_rms, "shortfall": shortfall_rms,
-                    "adder": adder_rms, "quantizer": quantizer_rms},
+                    "adder": adder_rms, "adder_no_step": adder_no_step_rms,
+                    "quantizer": quantizer_rms},
             "cycles": len(rows)}

@@ -6,7 +6,8 @@ benches measure. For counted cycle n of a conversion (Vi = E = 0 before it):
 
     Vi[n] = a Vi[n-1] + b (x[n-1] - Di[n-1]) + c0 + ni[n]     integrator, leakage a
     Vs[n] = Vi[n] - s (Vi[n] - Vi[n-1])                        Vi at the top-plate opening
-    Va[n] = h E[n-1] - g Vs[n] + c1 + na[n]                    adder, returns h = 1 - eps of E
+    Va[n] = h E[n-1] - g Vs[n] + q (Vi[n] - Vi[n-1])           adder, returns h = 1 - eps of E,
+            + c1 + na[n]                                       lags the step of Vi by q
     u[n]  = x[n] - k Va[n] / gamma                             SAR input
     D[n]  = floor of u[n] + offset / gamma on the SAR levels   comparator offset
     E[n]  = k Va[n] + gamma (Ds[D[n]] - x[n]) + e0 + nd[n]     held residue
@@ -58,6 +59,7 @@ class Parameters:
     s: float = 0.0
     h: float = 1.0
     g: float = 1.0
+    q: float = 0.0
     c1: float = 0.0
     k: float = 1.0
     gamma: float = 7 / 8
@@ -77,7 +79,7 @@ class Parameters:
 
     def check(self):
         ranges = {"a": (0.9, 1.01), "b": (0.5, 1.2), "s": (-0.2, 0.5), "h": (0.8, 1.2),
-                  "g": (0.5, 1.5), "k": (0.8, 1.2), "gamma": (0.5, 1.0)}
+                  "g": (0.5, 1.5), "q": (-0.2, 0.2), "k": (0.8, 1.2), "gamma": (0.5, 1.0)}
         for name, (low, high) in ranges.items():
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and low <= value <= high):
@@ -161,7 +163,7 @@ def simulate(parameters, x, draws=None, ideal_dac=False, noise=True, seed=SEED):
     lanes = np.arange(rows)
     for n in range(m):
         seen = integrator - p.s * (integrator - previous)
-        adder = (p.h * residue - p.g * seen + p.c1
+        adder = (p.h * residue - p.g * seen + p.q * (integrator - previous) + p.c1
                  + scale * p.noise_adder * generator.standard_normal(rows))
         sample = x[:, n]
         u = sample - p.k * adder / p.gamma

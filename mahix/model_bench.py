@@ -153,7 +153,7 @@ def assemble(path, temperature, corner, units=None, offsets=None, noise=None, dr
     """Model parameters from the block results; the drawn DAC where no draws are given."""
     parameters = Parameters(corner=corner, temperature=temperature,
                             **{key: path[key] for key in
-                               ("a", "b", "c0", "s", "h", "g", "c1", "k", "gamma", "e0")})
+                               ("a", "b", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0")})
     if drawn is not None:
         parameters.dac_weights = [drawn]
     notes = {"fit_rms_v": path["rms"], "path_cycles": path["cycles"]}
@@ -201,7 +201,7 @@ def nominal(parameters, drawn=None):
 # ------------------------------------------------------------------------------
 
 def report_parameters(parameters):
-    for name in ("a", "b", "c0", "s", "h", "g", "c1", "k", "gamma", "e0"):
+    for name in ("a", "b", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0"):
         print(f"parameter {name} {getattr(parameters, name):+.6f}")
     for name, value in parameters.notes.get("fit_rms_v", {}).items():
         print(f"fit rms {name} {value * 1e3:.4f} mV")

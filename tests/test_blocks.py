@@ -12,8 +12,8 @@ from mahix.model_bench import BenchError, printed
 # Path fit
 # ------------------------------------------------------------------------------
 
-TRUE = {"a": 0.9991, "b": 0.871, "c0": 4e-4, "s": 0.02, "h": 0.985, "g": 0.93, "c1": -2e-3,
-        "k": 0.996, "gamma": 0.733, "e0": 1.5e-3}
+TRUE = {"a": 0.9991, "b": 0.871, "c0": 4e-4, "s": 0.02, "h": 0.985, "g": 0.93, "q": 0.004,
+        "c1": -2e-3, "k": 0.996, "gamma": 0.733, "e0": 1.5e-3}
 
 
 def synthetic_rows(values, cycles=16):
@@ -28,7 +28,8 @@ def synthetic_rows(values, cycles=16):
         if n > 0:
             vi = values["a"] * vi + values["b"] * (rows[-1]["x_int"] - rows[-1]["level"]) + values["c0"]
         seen = vi - values["s"] * (vi - previous)
-        va = values["h"] * residue - values["g"] * seen + values["c1"] if n > 0 else 0.0
+        va = (values["h"] * residue - values["g"] * seen + values["q"] * (vi - previous)
+              + values["c1"]) if n > 0 else 0.0
         residue = values["k"] * va + values["gamma"] * (level - x) + values["e0"]
         rows.append({"code": code, "level": level, "x_int": x + 0.01, "x_ff": x, "vi": vi,
                      "vi_seen": seen, "va": va, "residue": residue})
@@ -46,6 +47,14 @@ def test_path_fit_tells_sign_of_shortfall_and_residue_return():
     fitted = blocks.fit_path(synthetic_rows(values))
     assert fitted["s"] == pytest.approx(-0.03, abs=1e-6)
     assert fitted["h"] == pytest.approx(1.02, abs=1e-6)
+
+
+def test_path_fit_recovers_the_lag_of_the_vi_step():
+    lagging = blocks.fit_path(synthetic_rows(dict(TRUE, q=0.006)))
+    assert lagging["q"] == pytest.approx(0.006, abs=1e-6)
+    assert lagging["h"] == pytest.approx(TRUE["h"], abs=1e-6)
+    assert lagging["rms"]["adder"] < 1e-9
+    assert lagging["rms"]["adder_no_step"] > 1e-4
 
 
 def test_path_fit_needs_enough_cycles():
