@@ -30,6 +30,17 @@ XSCP   C2BP VCM C2VCME C2VCMB VDDA VSSA mahix_tgate
 XSCN   C2BN VCM C2VCME C2VCMB VDDA VSSA mahix_tgate
 
 * ------------------------------------------------------------------------------
+* Output coupling trim
+* ------------------------------------------------------------------------------
+* The drawn core couples each adder output into its own summing node and plate
+* B (0.47 fF P side, 0.58 fF N side, extracted). The output sits near VCM before
+* ph2 and at Va after, so that charge returns E about 1 % short. The smallest
+* kit VPP (0.78 fF) from each output to the other side's summing node turns
+* the net coupling to -0.26 fF, which cancels most of the OTA's own 1/(A0 beta).
+XCXP   OUTN SUMP VSSA sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+XCXN   OUTP SUMN VSSA sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+
+* ------------------------------------------------------------------------------
 * Unity-gain reset
 * ------------------------------------------------------------------------------
 XSAP   OUTP SUMP ARE ARB VDDA VSSA mahix_tgate

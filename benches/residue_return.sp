@@ -49,12 +49,14 @@ XCL   cmp vssa sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* reltol 1e-3 moves h by 0.08 % against 1e-4, more than the 0.05 % that the
+* figure must resolve.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-option reltol=1e-4
+option reltol=2e-4
 save v(topen) v(p1) v(xdut.xq.topp) v(xdut.xq.topn) v(xdut.xq.cdbp) v(xdut.xq.cdbn)
 + v(xdut.ioutp) v(xdut.ioutn)
 tran 20n $&t_end

@@ -30,7 +30,7 @@ from mahix.waveforms import WaveformError, crossings, read_waveforms
 
 TICK = 961.5e-9 / 8
 EDGE = 1e-9
-STRETCH = 1.2e-6
+STRETCH = 0.6e-6
 VREF = 0.9
 GAMMA = 0.74
 GAIN = 7 / 8
@@ -40,7 +40,7 @@ DATA = "residue_return.dat"
 COLUMNS = ("v(topen)", "v(p1)", "v(xdut.xq.topp)", "v(xdut.xq.topn)", "v(xdut.xq.cdbp)",
            "v(xdut.xq.cdbn)", "v(xdut.ioutp)", "v(xdut.ioutn)")
 
-# read points, in ticks from the TOPEN rise (tick 0.5) or from the P1 fall (8.0)
+# read points, in ticks from the TOPEN rise (tick 0.5) or from the end of ph1 (8.0)
 READ_RESIDUE = -0.3
 READ_VI = -0.1
 WINDOW = 0.1
@@ -60,17 +60,20 @@ class ReturnError(Exception):
 # ------------------------------------------------------------------------------
 # Cycles of the bench
 # ------------------------------------------------------------------------------
-# Targets of E and Vi for every counted cycle, the first one included: eight
-# residue sizes of both signs and integrator steps of 0, 0.1 and 0.2 V either
-# way. The order was picked from seeded random draws so that E is nearly
-# uncorrelated with Vi and its step in both groups of cycles (a variance
-# inflation of h under 1.06). Stretched cycles hold Vi.
+# Every counted cycle takes the same code and the same input on the SAR bottom
+# plates, because the drawn core couples the bottom plates of bits 0 and 1 into
+# plate B of the other side (0.25 fF each): their move at tick 0.5 would add a
+# code-dependent charge that is no part of h. E then follows E[n] = E[n-1] - Vi[n],
+# and the integrator steps (0, 0.05 to 0.2 V either way) set it. The order was
+# picked from seeded random draws so that E is nearly uncorrelated with Vi and
+# its step in both groups of cycles (variance inflation of h at most 1.3), with
+# E of both signs and six sizes. Stretched cycles hold Vi.
 
-RESIDUES   = (0.09, -0.09, 0.21, 0.09, -0.03, -0.21, -0.21, -0.09, -0.15, -0.15, -0.15,
-              -0.21, 0.09, 0.15, 0.21, 0.21, -0.03, -0.21)
-INTEGRATED = (0.0, -0.1, 0.1, 0.1, 0.1, -0.1, 0.1, 0.1, 0.2, 0.0, 0.0, -0.2, 0.0, 0.0,
-              -0.2, 0.0, 0.0, 0.2)
-STRETCHED  = (3, 7, 10, 13, 16)
+CODE       = 4
+RESIDUES   = (0.06, 0.21, 0.16, 0.16, 0.16, 0.06, -0.04, -0.04, -0.04, -0.14, -0.24, -0.14,
+              -0.14)
+INTEGRATED = (0.0, -0.15, 0.05, 0.0, 0.0, 0.1, 0.1, 0.0, 0.0, 0.1, 0.1, -0.1, 0.0)
+STRETCHED  = (4, 6, 8, 10)
 
 
 def levels(code, vref=VREF):
@@ -88,19 +91,16 @@ def schedule():
     for n, residue in enumerate(RESIDUES):
         last = n + 1 == len(RESIDUES)
         step = 0.0 if last else INTEGRATED[n + 1] - INTEGRATED[n]
-        best = None
-        for code in range(8):
-            sampled = levels(code) + (va - residue) / GAMMA
-            integrated = levels(code) + step / GAIN
-            worst = max(abs(sampled), abs(integrated))
-            if best is None or worst < best[0]:
-                best = (worst, code, sampled, integrated)
-        worst, code, sampled, integrated = best
-        if worst > 0.44:
-            raise ReturnError(f"counted cycle {n + 1} needs an input of {worst:.3f} V")
-        cycles.append((code, sampled, integrated, n in STRETCHED))
+        sampled = levels(CODE) + (va - residue) / GAMMA
+        integrated = levels(CODE) + step / GAIN
+        if max(abs(sampled), abs(integrated)) > 0.44 or abs(step) > 0.23:
+            raise ReturnError(f"counted cycle {n + 1} needs inputs of {sampled:.3f} and "
+                              f"{integrated:.3f} V")
+        cycles.append((CODE, sampled, integrated, n in STRETCHED))
         if not last:
-            va = residue - INTEGRATED[n + 1]
+            va = RESIDUES[n] - INTEGRATED[n + 1]
+            if abs(va) > 0.45 or abs(INTEGRATED[n + 1]) > 0.23:
+                raise ReturnError(f"counted cycle {n + 2}: Va {va:.3f} V out of range")
     return cycles
 
 
@@ -261,10 +261,13 @@ def cycles(waves):
         length = fall - rise
         if abs(length - 3 * TICK) > 0.05 * TICK and length < LONG_PHASE:
             raise ReturnError(f"TOPEN is high for {length * 1e9:.1f} ns at {rise * 1e9:.1f} ns")
-        ends = p1_falls[p1_falls > fall]
-        if len(ends) == 0:
+        end = fall + 4.5 * TICK
+        if end + READ_VI * TICK > time[-1]:
             break
-        end = ends[0]
+        later = p1_falls[p1_falls > fall]
+        if len(later) and abs(later[0] - end) > 0.05 * TICK:
+            raise ReturnError(f"P1 falls {(later[0] - fall) / TICK:.2f} ticks after the opening "
+                              f"at {fall * 1e9:.1f} ns")
         rows.append({
             "start": float(rise),
             "stretched": bool(length >= LONG_PHASE),

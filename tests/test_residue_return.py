@@ -92,7 +92,7 @@ def test_known_slopes_and_step_term(tmp_path):
     assert result["h_static"] == pytest.approx(KNOWN["h_static"], abs=2e-5)
     assert result["q"] == pytest.approx(KNOWN["q"], abs=2e-5)
     assert result["g"] == pytest.approx(KNOWN["g"], abs=2e-5)
-    assert result["cycles"] == (12, 5)
+    assert result["cycles"] == (8, 4)
 
 
 def test_printed_figures(tmp_path, capsys):
