@@ -268,9 +268,12 @@ def fit_path(rows, feedback=None):
     later = slice(1, None)
     earlier = slice(None, -1)
 
+    # b3 carries the compression of the input sampling, the one odd-order term
+    # of the integrator that the records show
     integrator, integrator_rms = fit(
-        [get["vi"][earlier], get["x_int"][earlier] - returned[earlier], ones],
-        get["vi"][later], ["a", "b", "c0"])
+        [get["vi"][earlier], get["x_int"][earlier] - returned[earlier], ones,
+         get["x_int"][earlier] ** 3],
+        get["vi"][later], ["a", "b", "c0", "b3"])
     step = get["vi"][later] - get["vi"][earlier]
     shortfall, shortfall_rms = fit([-step], get["vi_seen"][later] - get["vi"][later], ["s"])
     # The adder settles in series with the integrator, so Va at the opening

@@ -153,7 +153,7 @@ def assemble(path, temperature, corner, units=None, offsets=None, noise=None, dr
     """Model parameters from the block results; the drawn DAC where no draws are given."""
     parameters = Parameters(corner=corner, temperature=temperature,
                             **{key: path[key] for key in
-                               ("a", "b", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0")})
+                               ("a", "b", "b3", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0")})
     if drawn is not None:
         parameters.dac_weights = [drawn]
     notes = {"fit_rms_v": path["rms"], "path_cycles": path["cycles"]}
@@ -201,7 +201,7 @@ def nominal(parameters, drawn=None):
 # ------------------------------------------------------------------------------
 
 def report_parameters(parameters):
-    for name in ("a", "b", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0"):
+    for name in ("a", "b", "b3", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0"):
         print(f"parameter {name} {getattr(parameters, name):+.6f}")
     for name, value in parameters.notes.get("fit_rms_v", {}).items():
         print(f"fit rms {name} {value * 1e3:.4f} mV")
@@ -221,7 +221,9 @@ def sndr_figures(parameters, drawn=None):
     print(f"comparator offset sigma {offsets.std() * 1e3:.3f} mV, worst {np.abs(offsets).max() * 1e3:.3f} mV")
     for index, (value, ideal) in enumerate(zip(with_dac, ideal_dac)):
         print(f"draw {index + 1:2d}: OSR 128 {value:.2f} dB, ideal DAC {ideal:.2f} dB, OSR 32 {short[index]:.2f} dB")
-    print(f"residue_return_error_pct = {abs(1 - parameters.h) * 100:.4f}")
+    # Inside the converter the Vi step is nearly collinear with E, so this h trades
+    # against q. The residue_return bench measures h directly.
+    print(f"path fit h {parameters.h:.5f}, q {parameters.q:+.5f}")
     median = float(np.median(with_dac))
     median_ideal = float(np.median(ideal_dac))
     print(f"sndr_osr128_ideal_dac_db = {median_ideal:.3f}")

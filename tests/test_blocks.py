@@ -12,7 +12,7 @@ from mahix.model_bench import BenchError, printed
 # Path fit
 # ------------------------------------------------------------------------------
 
-TRUE = {"a": 0.9991, "b": 0.871, "c0": 4e-4, "s": 0.02, "h": 0.985, "g": 0.93, "q": 0.004,
+TRUE = {"a": 0.9991, "b": 0.871, "b3": -1.5e-3, "c0": 4e-4, "s": 0.02, "h": 0.985, "g": 0.93, "q": 0.004,
         "c1": -2e-3, "k": 0.996, "gamma": 0.733, "e0": 1.5e-3}
 
 
@@ -26,7 +26,9 @@ def synthetic_rows(values, cycles=16):
         level = (2 * code - 7) / 7 * 0.9
         previous = vi
         if n > 0:
-            vi = values["a"] * vi + values["b"] * (rows[-1]["x_int"] - rows[-1]["level"]) + values["c0"]
+            x_int = rows[-1]["x_int"]
+            vi = (values["a"] * vi + values["b"] * (x_int - rows[-1]["level"]) + values["b3"] * x_int ** 3
+                  + values["c0"])
         seen = vi - values["s"] * (vi - previous)
         va = (values["h"] * residue - values["g"] * seen + values["q"] * (vi - previous)
               + values["c1"]) if n > 0 else 0.0

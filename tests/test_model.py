@@ -72,6 +72,28 @@ def test_large_unit_gives_predicted_third_harmonic():
 
 
 # ------------------------------------------------------------------------------
+# Input compression
+# ------------------------------------------------------------------------------
+
+def test_input_compression_gives_predicted_third_harmonic():
+    # a per-cycle term b3 x^3 reaches the output as (b3 / b) x^3, so a sine of
+    # amplitude A carries a third harmonic of (b3 / b) A^3 / 4
+    x, _ = sine_inputs(128, 0.4)
+    ideal = decimate_rows(simulate(Parameters(), x, noise=False))
+    compressed = decimate_rows(simulate(Parameters(b3=-2e-3), x, noise=False))
+    predicted = 20 * np.log10(2e-3 / (7 / 8) * 0.4 ** 2 / 4)
+    assert third_harmonic_db(compressed, 61) == pytest.approx(predicted, abs=1.0)
+    assert third_harmonic_db(compressed, 61) > third_harmonic_db(ideal, 61) + 20
+
+
+@pytest.mark.parametrize("b3", [-2e-3, 2e-3])
+def test_input_compression_moves_dc_value_with_its_sign(b3):
+    moved = convert_dc(0.44, 128, Parameters(b3=b3)) - convert_dc(0.44, 128, Parameters())
+    assert moved == pytest.approx(b3 / (7 / 8) * 0.44 ** 3, abs=2 * bound(128))
+    assert moved * b3 > 0 and abs(moved) > 5 * bound(128)
+
+
+# ------------------------------------------------------------------------------
 # Noise and leakage
 # ------------------------------------------------------------------------------
 
