@@ -270,3 +270,43 @@ A first clean-clone CI run shared the machine with the two long records, up to 1
 simulations on 8 cores, and all eight ``adc_dc`` runs of its first batch reached signoff's
 default limit of 30 minutes. ``adc_dc`` and ``startup`` now have 60 minutes and ``model``
 90. Alone on the machine, the run of e83efad took about 14 minutes for each ``adc_dc`` run.
+
+7 Residue return
+================
+
+The figures of this section come from ``signoff sim`` runs of ``residue_return`` on the
+extracted quantizer core, with the integrator and adder as schematics and nominal devices.
+
+7.1 First residue-return bench
+------------------------------
+The first bench took 4 CPU minutes and fitted Va to only 3 to 4 mV. It ran 25 us at a 5 ns
+step and changed the input at tick 0.25, while plate B was floating, and the drawn core
+couples VIN into plate B by 0.70 fF, which moved E by 2 mV after it had been read. The
+inputs now change only at ticks 4.25 and 7.75, the step is 20 ns, and the record holds 13
+counted cycles, four of them with ph2 stretched by 0.6 us.
+
+7.2 Bottom plates of the other side
+-----------------------------------
+With codes chosen freely, the static return still did not fit one line (errors of up to
+7 mV). The bottom plates of bits 0 and 1 couple about 0.25 fF each into the other side's
+plate B, and their move from the code levels to VIN at tick 0.5 adds a charge that depends
+on the code and on x. The bench now holds code 4 and one bottom-plate input in every
+counted cycle, so E is set by the integrator steps alone. The same term is present inside
+the converter and is likely most of the path fit's remaining adder residual of 2.3 mV.
+
+7.3 Simulator tolerance
+-----------------------
+At reltol 1e-3, h moved by 0.08 % against a run at 1e-4, more than the 0.05 % that the
+figure must resolve. The bench runs at reltol 2e-4, at about twice the CPU time.
+
+7.4 Output coupling in the drawn core
+-------------------------------------
+Before any change the bench read |1 - h| = 1.05 % at tt, of which the series settling
+was 0.013 % and the adder's own 1/(A0 beta) about 0.13 %. The rest came from the drawn
+core, which couples each adder output into its own summing node and plate B by 0.47 fF
+(P side) and 0.58 fF (N side), about 1 % of Cd. The output is near VCM before ph2 and at
+Va after it, so that charge returns E short. The smallest kit VPP capacitor (0.78 fF) now
+runs from each adder output to the other side's summing node, which adds no current and
+brings |1 - h| to 0.08 to 0.44 % over the four corners, with h just above 1. The trim
+depends on the coupling of the drawn core, so it must be measured again whenever the core
+is redrawn.

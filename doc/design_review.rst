@@ -196,3 +196,92 @@ below come from simulations, each named in ``doc/design_failures.rst``.
      - The model bench's offset search, which finds the threshold with the memory
        included. Open item ``comparator_memory`` in ``signoff/pending``. Failure note
        6.2.
+
+4 Findings on the third step and on the later plan
+==================================================
+
+The third step (model, sequencer bench and flow, datasheet) was reviewed from its
+clean-clone CI run, its netlists, waveforms of two OSR 32 conversions and transistor sine
+records, and the plan for the work after it was read in the same way as the first plan.
+The failing cases below are the review's own figures. The last column names the test or
+run that covers each finding now, with its figures in ``README.md`` and
+``doc/design_failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - serious
+     - The adder builds Va while the integrator still builds Vi, so the two settle in
+       series. The path fit read \|1 - h\| of 0.7 to 2.1 %, and ``adder_settling``, which
+       steps Vi at once, could not see it.
+     - A direct bench of the return, and a term q (Vi[n] - Vi[n-1]) in the path fit and
+       the model. The bench showed the series part to be 0.005 to 0.055 %, and most of
+       the error to come from the output coupling of the drawn core, which a
+       cross-coupled trim capacitor now cancels.
+     - Project row ``residue_return`` of the ``residue_return`` bench (at most 0.5 %,
+       every corner), which prints the static and series-settling parts apart.
+       ``tests/test_residue_return.py``. The path fit's adder residual fell from 3.1 to
+       2.3 mV rms at tt with q. Failure notes 7.1 to 7.4.
+   * - E2
+     - moderate
+     - An adder gain of 50 dB at beta of about 0.3 gives a static return error near 1 %.
+     - A0 of at least 65 dB at every corner.
+     - ``ota_add_loop`` prints ``a0_dm_db`` at every corner (66.4 to 68.4 dB). The
+       ``residue_return`` bench prints the static part.
+   * - E3
+     - moderate
+     - The comparator decided inputs under about 10 mV by its last state.
+     - Equal inverters ahead of a NAND set-reset latch. The memory itself came from the
+       simulator's time points: with points every 0.045 ns through each decision the
+       NOR latch showed 0.007 to 0.016 mV, and the ramp of failure note 6.2 flipped once.
+     - Project row ``comparator_memory`` (at most 0.5 mV, every corner, nominal
+       devices), whose bench forces fine time points through each trial strobe.
+       ``tests/test_memory.py``.
+   * - E4
+     - moderate
+     - CI took 40.5 minutes and 220 CPU minutes alone on 8 cores, and the quantizer fault
+       alone reran 80 residue samples.
+     - Priced run-time table, faults aimed at their shortest row, shorter whole-converter
+       runs.
+     - CPU minutes of each bench and the wall time of the clean-clone run in
+       ``README.md`` section 7, and the open item ``cpu_budget`` where a figure is over.
+   * - E5
+     - minor
+     - The pending row of the model fault said that it was not caught, but the
+       clean-clone run caught it.
+     - Row removed.
+     - The fault check of ``signoff/mahix.toml``.
+   * - E6
+     - moderate
+     - A transistor record of 32 OSR 128 conversions of a -1 dBFS sine at tt gave
+       79.7 dB and a third harmonic of -80.3 dBc, where the noise-free model gave 89.8 dB
+       and -100.2 dBc.
+     - A sine record outside CI, and the source carried in the model.
+     - ``make records-sine128`` and ``make records-sine32`` (``doc/records.rst``
+       section 4). The integrator's input compression b3 x^3 is fitted from the path
+       record and carried by the model. ``tests/test_model.py`` holds the third
+       harmonic that b3 gives. Failure note 8.1.
+   * - F1
+     - serious
+     - Inverters added ahead of the NOR latch are both high in reset, so the NOR latch
+       drops its state after every strobe and the decision inverts.
+     - NAND set-reset latch, the outp inverter on the NAND that gives OUT.
+     - ``comparator_memory`` and ``quantizer_residue``, which fail on a wrong decision.
+       LVS of the redrawn core.
+   * - F3
+     - serious
+     - The later plan adds about 48 CPU minutes to a run of 220.
+     - Whole-converter runs under 6 CPU minutes, faults aimed at short rows, total 207.
+     - As E4.
+   * - F4
+     - moderate
+     - Settling and gain each took 0.5 % against one 0.5 % row.
+     - 0.2 % static and 0.3 % series settling.
+     - As E1 and E2.
