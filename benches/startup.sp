@@ -83,7 +83,7 @@ option numdgt=8
 save v(p1) v(vcm) v(xdut.ioutp) v(xdut.ioutn) v(xdut.aoutp) v(xdut.aoutn)
 + @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
-tran 20n 61u
+tran 20n 31u
 wrdata startup.txt v(p1) v(vcm) v(xdut.ioutp) v(xdut.ioutn) v(xdut.aoutp) v(xdut.aoutn)
 + @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]

@@ -7,7 +7,8 @@ Common modes and bias currents are sampled once a cycle, at tick 3.0 of the
 sequencer's cycle, on a grid that is aligned to the first falling edge of P1
 after reset and runs back to the end of the supply ramp. The converter is
 ready from the first sample after which every quantity stays within its band
-of the sample nearest 60 us.
+of its design value (VCM, or the branch's design current) and within its band
+of the sample nearest 30 us, the end of the record.
 """
 
 import os
@@ -23,7 +24,7 @@ TICK = 1 / 8.32e6
 CYCLE = 8 * TICK
 SAMPLE_TICK = 3.0
 RAMP_END = 5e-6
-FINAL = 60e-6
+FINAL = 30e-6
 CM_BAND = 0.020
 BIAS_BAND = 0.05
 
@@ -75,25 +76,28 @@ def sample_times(waves):
 
 
 def quantities(waves, times):
-    """Sampled common modes and bias currents, with their bands."""
+    """Sampled common modes and bias currents, with their bands and design values."""
     time = waves["time"]
+    vcm = np.interp(times, time, waves["v(vcm)"])
     sampled = {}
     for name, (positive, negative) in COMMON_MODES.items():
         mode = 0.5 * (waves[positive] + waves[negative])
-        sampled[f"{name}_cm"] = (np.interp(times, time, mode), CM_BAND, None)
+        sampled[f"{name}_cm"] = (np.interp(times, time, mode), CM_BAND, None, vcm)
     for name, (column, design) in BIAS.items():
         current = np.abs(np.interp(times, time, waves[column]))
-        sampled[f"{name}_current"] = (current, None, design)
+        sampled[f"{name}_current"] = (current, None, design, design)
     return sampled
 
 
 def ready_time(samples, times):
-    """First sample time after which every quantity stays in its band."""
+    """First sample time after which every quantity stays in its bands."""
     settled = np.ones(len(times), dtype=bool)
-    for values, band, _ in samples.values():
+    for values, band, design, target in samples.values():
         final = values[-1]
-        width = band if band is not None else BIAS_BAND * abs(final)
-        inside = np.abs(values - final) <= width
+        inside = np.ones(len(values), dtype=bool)
+        for centre in (final, target):
+            width = band if band is not None else BIAS_BAND * np.abs(centre)
+            inside &= np.abs(values - centre) <= width
         # a quantity is settled from the sample after its last excursion
         outside = np.nonzero(~inside)[0]
         if len(outside):
@@ -104,7 +108,7 @@ def ready_time(samples, times):
 def check_final(samples, vcm):
     """Final common modes at VCM and bias currents at their design values."""
     faults = []
-    for name, (values, band, design) in samples.items():
+    for name, (values, band, design, _) in samples.items():
         final = values[-1]
         if design is None and abs(final - vcm) > band:
             faults.append(f"{name} settles at {final:.4f} V, {1e3 * (final - vcm):+.1f} mV from VCM")
@@ -119,11 +123,12 @@ def evaluate(waves):
     samples = quantities(waves, times)
     vcm = float(np.interp(times[-1], waves["time"], waves["v(vcm)"]))
     check_final(samples, vcm)
-    offsets = [abs(values[-1] - vcm) for values, _, design in samples.values() if design is None]
-    errors = [abs(values[-1] - design) / design for values, _, design in samples.values() if design is not None]
+    offsets = [abs(values[-1] - vcm) for values, _, design, _ in samples.values() if design is None]
+    errors = [abs(values[-1] - design) / design for values, _, design, _ in samples.values()
+              if design is not None]
     return {
         "ready": ready_time(samples, times) - RAMP_END,
-        "final": {name: values[-1] for name, (values, _, _) in samples.items()},
+        "final": {name: values[-1] for name, (values, *_) in samples.items()},
         "final_time": times[-1],
         "cm_offset": max(offsets),
         "bias_error": max(errors),

@@ -12,7 +12,7 @@ CYCLE = startup.CYCLE
 RELEASE = 5.5e-6
 
 
-def record(cm_tau=(2e-6, 1e-6), bias_tau=0.5e-6, cm_final=(0.9, 0.9), bias_scale=1.0, stop=61e-6):
+def record(cm_tau=(2e-6, 1e-6), bias_tau=0.5e-6, cm_final=(0.9, 0.9), bias_scale=1.0, stop=31e-6):
     """Exponential settling from the ramp end, P1 clocked from the release."""
     time = np.arange(0, stop, 10e-9)
     after = np.clip(time - startup.RAMP_END, 0, None)
@@ -64,6 +64,23 @@ def test_slow_bias_sets_the_ready_time():
     ready = startup.evaluate(record(cm_tau=(0.5e-6, 0.5e-6), bias_tau=2e-6))["ready"]
     expected = settle_time(2e-6, startup.BIAS_BAND, 1.0)
     assert expected <= ready <= expected + CYCLE
+
+
+@pytest.mark.parametrize("finals", [(0.885, 0.9), (0.9, 0.885)])
+def test_ready_against_the_design_value(finals):
+    # Settling from 0.3 V below a final value 15 mV under VCM: the final band is
+    # reached after ln(15) time constants, the band about VCM only after ln(60).
+    result = startup.evaluate(record(cm_tau=(2e-6, 2e-6), cm_final=finals))
+    expected = settle_time(2e-6, startup.CM_BAND - 0.015, 0.3)
+    assert expected <= result["ready"] <= expected + CYCLE
+
+
+def test_bias_ready_against_the_design_current():
+    # 3 % low at the end: within 5 % of the design current after ln(0.97 / 0.02)
+    # time constants, against ln(20) for the band about the final value
+    result = startup.evaluate(record(cm_tau=(0.2e-6, 0.2e-6), bias_tau=2e-6, bias_scale=0.97))
+    expected = 2e-6 * np.log(0.97 / 0.02)
+    assert expected <= result["ready"] <= expected + CYCLE
 
 
 def test_main_prints_ready(tmp_path, monkeypatch, capsys):
@@ -122,7 +139,7 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 def test_short_record_fails():
     with pytest.raises(startup.WaveformError):
-        startup.evaluate(record(stop=50e-6))
+        startup.evaluate(record(stop=25e-6))
 
 
 def test_sequencer_stopped_fails():
