@@ -10,8 +10,8 @@ header and netlist:
     benches/model_noise.sp       OTA output noise in the ph2 networks
 
 and prints the model's SNDR figures. With SIGNOFF_VIN_FS set it runs only the
-path and benches/adc_dc.sp, and prints the agreement of the model with that
-transistor conversion.
+path and benches/adc_dc.sp, two ngspice runs at once, and prints the agreement
+of the model with that transistor conversion.
 """
 
 import os
@@ -61,27 +61,48 @@ def deck_body(name):
     return expand(text.split("\n", 1)[1])
 
 
+class Deck:
+    """One ngspice run of a bench deck, started at once and read by wait()."""
+
+    def __init__(self, folder, name, body, header, netlist=None, mismatch=False, params=(),
+                 record=None):
+        deck = [f"MAHIX model bench, {name}", f".include {header}"]
+        if mismatch:
+            # after the header, so that this value wins
+            deck.append(".param MC_MM_SWITCH=1")
+        deck += [f".param {key}={value}" for key, value in params]
+        if netlist:
+            deck.append(f".include {netlist}")
+        deck.append(body)
+        path = folder / f"{name}.sp"
+        path.write_text("\n".join(deck))
+        self.folder, self.name, self.record = folder, name, record
+        self.log = folder / f"{name}.log"
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
+                                            stdout=handle, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        status = self.process.wait()
+        text = self.log.read_text(errors="replace")
+        if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"{self.name}: ngspice failed (exit {status}), see {self.log}")
+        if self.record and not (self.folder / self.record).is_file():
+            raise BenchError(f"{self.name}: ngspice wrote no {self.record}, see {self.log}")
+        return text
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def run_deck(folder, name, body, header, netlist=None, mismatch=False, params=(), record=None):
-    deck = [f"MAHIX model bench, {name}", f".include {header}"]
-    if mismatch:
-        # after the header, so that this value wins
-        deck.append(".param MC_MM_SWITCH=1")
-    deck += [f".param {key}={value}" for key, value in params]
-    if netlist:
-        deck.append(f".include {netlist}")
-    deck.append(body)
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(deck))
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"{name}: ngspice failed (exit {status}), see {log}")
-    if record and not (folder / record).is_file():
-        raise BenchError(f"{name}: ngspice wrote no {record}, see {log}")
-    return text
+    deck = Deck(folder, name, body, header, netlist, mismatch, params, record)
+    try:
+        return deck.wait()
+    finally:
+        deck.stop()
 
 
 def printed(text, name):
@@ -232,10 +253,15 @@ def sndr_figures(parameters, drawn=None):
     print(f"sndr_osr128_nominal_db = {nominal_128:.3f}")
 
 
-def agreement(folder, header, netlist, parameters, vin_fs):
-    """The model's second conversion against the adc_dc deck's, nominal devices."""
-    run_deck(folder, "adc_dc", deck_body("adc_dc.sp"), header, netlist,
-             params=[("vin_fs", vin_fs)], record=WAVEFORMS)
+def start_conversion(folder, header, netlist, vin_fs):
+    """The adc_dc deck with nominal devices, running while the path is simulated."""
+    return Deck(folder, "adc_dc", deck_body("adc_dc.sp"), header, netlist,
+                params=[("vin_fs", vin_fs)], record=WAVEFORMS)
+
+
+def agreement(folder, conversion, parameters, vin_fs):
+    """The model's second conversion against the adc_dc deck's."""
+    conversion.wait()
     x = vin_fs * FULL_SCALE
     result = evaluate(read_waveforms(folder / WAVEFORMS, ADC_COLUMNS), x)
     frame = np.array(result["frame"])
@@ -260,15 +286,21 @@ def main():
         print(f"error: sign-off environment incomplete ({error})", file=sys.stderr)
         return 1
     vin_fs = os.environ.get("SIGNOFF_VIN_FS")
+    conversion = None
     try:
+        if vin_fs is not None:
+            vin_fs = float(vin_fs)
         units = blocks.netlist_units(Path(netlist).read_text())
         drawn = drawn_weights(units)
+        # The conversion does not depend on the path, so the two decks run at once.
+        if vin_fs is not None:
+            conversion = start_conversion(folder, header, netlist, vin_fs)
         path = path_parameters(folder, header, netlist, drawn)
         if vin_fs is not None:
             parameters = assemble(path, temperature, corner, drawn=drawn)
             parameters.save(folder / PARAMETERS)
             report_parameters(parameters)
-            agreement(folder, header, netlist, parameters, float(vin_fs))
+            agreement(folder, conversion, parameters, vin_fs)
             return 0
         draws = unit_draws(folder, header, units)
         offsets = comparator_draws(folder, header, netlist)
@@ -280,6 +312,9 @@ def main():
     except (BenchError, blocks.BlockError, ParameterError, WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        if conversion is not None:
+            conversion.stop()
     return 0
 
 
