@@ -62,12 +62,16 @@ class DatasheetError(ValueError):
 # ------------------------------------------------------------------------------
 
 def config_rows(path, root="."):
-    """Rows of a configuration in order, included files first, each with its origin."""
+    """Rows of a configuration with their origin, the specification's first, then
+    those of the other included files and of the configuration, each in order.
+    The specification's file is the included file that sets the kind.
+    """
     config = load_toml(path, DatasheetError)
     included = config.get("include", [])
-    parts = [(load_toml(Path(root) / name, DatasheetError), "specification")
+    files = [load_toml(Path(root) / name, DatasheetError)
              for name in ([included] if isinstance(included, str) else included)]
-    parts.append((config, "project"))
+    parts = ([(part, "specification") for part in files if "kind" in part]
+             + [(part, "project") for part in files if "kind" not in part] + [(config, "project")])
     rows = [dict(row, origin=origin) for part, origin in parts for row in part.get("spec", [])]
     corners = [corner.get("name") for part, _ in parts for corner in part.get("corner", [])]
     names = [row.get("name") for row in rows]

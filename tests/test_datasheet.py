@@ -61,6 +61,18 @@ def test_known_rows():
     assert by_name["adder_settling"]["origin"] == "project"
 
 
+def test_project_file_included_first(tmp_path):
+    config = edited(tmp_path, CONFIG, 'include = "tests/cases/datasheet_limits.toml"',
+                    'include = ["tests/cases/datasheet_long.limits.toml", '
+                    '"tests/cases/datasheet_limits.toml"]')
+    found = datasheet.config_rows(config, ROOT)[0]
+    names = [row["name"] for row in found]
+    assert names == [row["name"] for row in rows()][:-1] + ["model_codes_agree", "adder_settling"]
+    origins = {row["name"]: row["origin"] for row in found}
+    assert origins["model_codes_agree"] == "project"
+    assert origins["dc_error_corners"] == "specification"
+
+
 def test_schematic_core():
     by_name = {line["name"]: line for line in lines(view="schematic")}
     assert by_name["dc_error_corners"]["source"] == "schematic"
