@@ -75,7 +75,10 @@ XDUT vinp vinn vrefp vrefn vcm ibias cmp p1 p1e p2 p2e rsti cmrst
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Reset, the first counted cycle and 16 more, and a tick to read the last residue
+* Reset, the first counted cycle and 16 more, and a tick to read the last residue.
+* A charge tolerance of 3e-14 C saves a sixth of the time points and leaves every
+* path-fit parameter within a fifth of its standard error.
+.option chgtol=3e-14
 .control
 set num_threads=1
 set wr_singlescale
