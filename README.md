@@ -221,26 +221,67 @@ first conversion after power-up starts from the design common mode.
 
 ## 7 Run times
 
-The CPU times below come from one run of each testbench at tt on commit cc965fe, read from
-the ngspice processes every 2 s. The runs went together, at most five at a time on the
-8-core machine, with nothing else running. The plan allows 12 CPU minutes for a
-whole-converter run and 15 s for a residue run.
+The CPU times below come from `/usr/bin/time` around one `signoff sim` of each bench at tt
+(`-j 1`, extracted core) on the 8-core machine of this project while other work kept it
+loaded, with a load average of 7 to 19. They run about twice as high as on a quiet machine:
+the same `adc_dc` deck took 295 s with four runs at once on an idle machine and 430 to
+540 s inside CI with eight at once.
 
-| Run | CPU time |
-|---|---|
-| adc_dc, one OSR 32 conversion after another (66.4 us), extracted core | 556 s (9.3 min) |
-| startup (60 us), extracted core | 490 s (8.2 min) |
-| quantizer_residue, 16 cycles, extracted core, 20 samples | 16 to 25 s |
-| ota_int_loop | 39 s |
-| ota_add_loop, with the extracted core as load | 98 s |
-| ota_int_offset, 20 samples | under 1 s each |
+| Run | Before | After |
+|---|---|---|
+| adc_dc, vin_fs = 0.8, two conversions (66.4 us) | 944 s | unchanged |
+| startup | 777 s (61 us) | 413 s (31 us) |
+| model, vin_fs = 0.8, path record and own conversion, two processes at once | 1291 s, 18.2 min wall | 1294 s, 17.6 min wall |
 
-The whole-converter runs meet their budget. The residue runs on the extracted core do
-not, and stand as `cpu_budget` in `signoff/pending`. In the `.ci/run` of section 2,
-alone on the 8-core machine, the specification rows of `mahix` took 2679 s of wall time
-and its three planted faults 1055 s, and the whole run 3803 s (63 minutes), against the
-30 minutes that CI aims at. There, with eight runs at a time, an `adc_dc` run took about
-14 minutes of wall time. The model bench takes about 7 CPU minutes at one corner (the
-path record about 4 of them, the comparator draws 1) and about 20 with `vin_fs`, where
-it also runs its own `adc_dc` conversion. The sequencer flow took 595 CPU seconds on two
-cores (385 s of wall time) in a run on its own.
+The other benches were timed on commit cc965fe, at most five runs at a time with nothing
+else running: a `quantizer_residue` sample took 16 to 25 s, `ota_int_loop` 39 s,
+`ota_add_loop` 98 s, an `ota_int_offset` sample under 1 s, and the sequencer flow 595 CPU s
+on two cores.
+
+A whole-converter run has 2496 circuit equations, because each kit MOS brings its body
+resistor and series-resistance nodes. In the first 10 us of `adc_dc`, ngspice's `rusage`
+counted 7548 time points, 1404 of them rejected by the truncation-error test, and 26117
+Newton iterations; 67 % of the time went to device loads and 18 % to LU factoring. A cycle
+takes about 690 time points. A clock edge that changes no bus bit costs about 14 of them,
+for its two PULSE corners and the regrowth of the step after them, and an edge of the
+control bus 45 to 70, most in the 3 ns after the 1 ns bridge ramps, where the step is held
+by the charge tolerance (`chgtol`).
+
+Settings were compared on that 10 us window against a reference at `chgtol=1e-15`. The
+table gives the CPU time of each, also on the loaded machine.
+
+| Setting | CPU | Time points | VDDA power against the reference | Codes |
+|---|---|---|---|---|
+| as it stands (`chgtol=1e-14`) | 121.5 s | 7548 | +0.009 % | equal |
+| `chgtol=3e-14` | 96.4 s | 6009 | +0.076 % | equal |
+| `chgtol=1e-13` | 73.8 s | 4555 | +0.105 % | equal |
+| `bypass=1` | 101.7 s | 7558 | +0.035 %, VCM current -8 % | equal |
+| `chgtol=1e-13 bypass=1` | 65.0 s | 4551 | +0.271 % | equal |
+| `itl4=30`, `trtol=14`, `trtol=20` | 108 to 118 s | 7548 | no change at all | equal |
+
+The `adc_dc` deck keeps the default, because its power figure moves with every looser
+setting. A whole run at `chgtol=3e-14` took 619 s (load average 10.7) with equal codes and
+dc_error_pct, and power_uw 62.852 against 62.779. Over a whole run at `chgtol=1e-13`,
+inside the model bench, three codes of the second conversion changed (32 of 32 equal
+became 29, with the same decimated value). The path record runs at `chgtol=3e-14`, which
+leaves its 16 codes equal and every path-fit parameter within a fifth of its standard
+error. A larger maximum time step in the path record (20 ns in place of 5 ns) saved 13 %
+of the points but raised the quantizer fit's rms from 0.42 to 0.58 mV, and was dropped.
+The start-up record at `chgtol=1e-13` took 169 s in place of 413 s with ready_us and
+bias_error_pct equal and cm_offset_mv 0.025 mV higher; it stays at the default.
+
+Two path records from the same deck can differ slightly from the operating point on
+(1.6 mV on the integrator outputs at t = 0), so the quantizer and adder parameters differ
+by up to 3e-4 between runs. Two runs of the `adc_dc` deck (the bench and the model's own
+conversion, both at the default) gave equal records.
+
+`signoff run` starts the runs of the rows in the included `*.limits.toml` files first, in
+the order of the include list and of the rows in each, then those of the other rows, each
+row with its corners in the order of `[[corner]]` and its `at` values as listed. A run
+that an earlier row has already asked for is not repeated. `signoff/mahix_long.limits.toml`
+holds one project row on the model with `vin_fs` and is included ahead of the
+specification's limits, so the rows start their runs in this order: the model with
+`vin_fs` (3 runs), `adc_dc` (9), the loop benches, `startup`, the residue samples, the
+model at the corners and the sequencer. With `vin_fs` the model bench runs its path record and its
+own conversion as two ngspice processes at once. `.ci/run` starts the drawn core's
+configuration on one core beside the converter's.
