@@ -2,7 +2,8 @@
 * mahix_comparator.sp  double-tail dynamic comparator with output latch
 * ==============================================================================
 * CLK high evaluates and CLK low resets both stages, so the core draws no
-* static current. The NOR latch keeps the decision while the core is in reset.
+* static current. A NAND latch behind two equal inverters keeps the decision
+* while the core is in reset.
 
 .subckt mahix_comparator INP INN CLK OUT VDDA VSSA
 
@@ -72,26 +73,43 @@ XM12 outn din VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.0 L=0.3 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Output latch, NOR set-reset
+* Latch drivers, one equal inverter on each regeneration node
 * ------------------------------------------------------------------------------
-* out = nor(outn, qb), qb = nor(outp, out): both outputs low in reset hold the
-* state. OUT drives the sequencer bridge directly.
-XM13 o1 outn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
+* Each node sees one inverter input whatever the latch holds. Driven straight
+* into the latch, the gate load of outp and outn followed the held decision.
+* Sized as the NOR inputs they replace, so regeneration is no slower.
+XM21 setb outp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM14 OUT qb o1 VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM15 OUT outn VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XM22 setb outp VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM16 OUT qb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XM23 resetb outn VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM24 resetb outn VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-XM17 qb1 outp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
+* ------------------------------------------------------------------------------
+* Output latch, NAND set-reset
+* ------------------------------------------------------------------------------
+* OUT = nand(setb, qb), qb = nand(resetb, OUT). Both inverters are high in
+* reset, which holds the state, and outp rising sets OUT high. OUT drives the
+* sequencer bridge directly. Stacked NMOS at twice the width pull down as one
+* 0.42 device.
+XM13 OUT setb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM18 qb OUT qb1 VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
+XM14 OUT qb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM19 qb outp VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM20 qb OUT VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15 OUT setb o1 VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM16 o1 qb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+XM17 qb resetb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM18 qb OUT VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM19 qb resetb qb1 VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM20 qb1 OUT VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends mahix_comparator

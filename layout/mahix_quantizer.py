@@ -216,22 +216,30 @@ def switches(p):
 
 
 # comparator, symmetric pairs mirrored about the tail switch
+TAIL = ("n", "tail", "strobee", "VSSA", 0.42, 0.5)   # XM3
 COMPARATOR_NMOS = [
-    ("n", "CMP", "qb", "VSSA", 0.42, 0.15),        # XM16
-    ("n", "CMP", "outn", "VSSA", 0.42, 0.15),      # XM15
+    ("n", "setb", "outp", "VSSA", 0.42, 0.15),     # XM22
     ("n", "outp", "dip", "VSSA", 1.0, 0.3),        # XM11
     ("n", "outp", "outn", "VSSA", 0.5, 0.3),       # XM9
     ("n", "dip", "topp", "tail", 4.0, 0.5),        # XM1
-    ("n", "tail", "strobee", "VSSA", 0.42, 0.5),   # XM3
+    TAIL,
     ("n", "din", "topn", "tail", 4.0, 0.5),        # XM2
     ("n", "outn", "outp", "VSSA", 0.5, 0.3),       # XM10
     ("n", "outn", "din", "VSSA", 1.0, 0.3),        # XM12
-    ("n", "qb", "outp", "VSSA", 0.42, 0.15),       # XM19
-    ("n", "qb", "CMP", "VSSA", 0.42, 0.15),        # XM20
+    ("n", "resetb", "outn", "VSSA", 0.42, 0.15),   # XM24
+]
+LATCH_NMOS_LEFT = [
+    ("n", "o1", "qb", "VSSA", 0.84, 0.15),         # XM16
+    ("n", "CMP", "setb", "o1", 0.84, 0.15),        # XM15
+]
+LATCH_NMOS_RIGHT = [
+    ("n", "qb", "resetb", "qb1", 0.84, 0.15),      # XM19
+    ("n", "qb1", "CMP", "VSSA", 0.84, 0.15),       # XM20
 ]
 COMPARATOR_PMOS_LEFT = [
-    ("p", "CMP", "qb", "o1", 1.0, 0.15),           # XM14
-    ("p", "o1", "outn", "VDDA", 1.0, 0.15),        # XM13
+    ("p", "CMP", "setb", "VDDA", 1.0, 0.15),       # XM13
+    ("p", "CMP", "qb", "VDDA", 1.0, 0.15),         # XM14
+    ("p", "setb", "outp", "VDDA", 1.0, 0.15),      # XM21
     ("p", "mid", "clkb", "VDDA", 0.42, 0.5),       # XM6
     ("p", "outp", "outn", "mid", 1.0, 0.15),       # XM7
     ("p", "dip", "strobee", "VDDA", 0.84, 0.15),   # XM4
@@ -240,8 +248,9 @@ COMPARATOR_PMOS_RIGHT = [
     ("p", "din", "strobee", "VDDA", 0.84, 0.15),   # XM5
     ("p", "outn", "outp", "mid", 1.0, 0.15),       # XM8
     ("p", "tail", "strobee", "VDDA", 0.42, 0.15),  # XM25
-    ("p", "qb1", "outp", "VDDA", 1.0, 0.15),       # XM17
-    ("p", "qb", "CMP", "qb1", 1.0, 0.15),          # XM18
+    ("p", "resetb", "outn", "VDDA", 1.0, 0.15),    # XM23
+    ("p", "qb", "resetb", "VDDA", 1.0, 0.15),      # XM17
+    ("p", "qb", "CMP", "VDDA", 1.0, 0.15),         # XM18
     ("p", "clkb", "strobee", "VDDA", 1.0, 0.15),   # XMCP
 ]
 CLOCK_NMOS = [("n", "clkb", "strobee", "VSSA", 0.5, 0.15)]  # XMCN
@@ -272,9 +281,10 @@ def sections():
         ("n", outer_left[1] + p_bits_n, True),
         ("p", p_bits_p[::-1] + p_centre_p + [None] + COMPARATOR_PMOS_LEFT + inner_left[0],
          True),
-        ("n", [None] + inner_left[1] + [None] + p_centre_n, True),
+        ("n", [None] + inner_left[1] + [None] + p_centre_n + LATCH_NMOS_LEFT, True),
         ("n", COMPARATOR_NMOS, False),
-        ("n", n_centre_n[::-1] + [None] + inner_right[1] + CLOCK_NMOS, False),
+        ("n", LATCH_NMOS_RIGHT + n_centre_n[::-1] + [None] + inner_right[1] + CLOCK_NMOS,
+         False),
         ("p", inner_right[0] + COMPARATOR_PMOS_RIGHT + n_centre_p[::-1] + n_bits_p, False),
         ("n", n_bits_n[::-1] + outer_right[1][::-1], False),
         ("p", outer_right[0][::-1], False),
@@ -297,8 +307,7 @@ def place_row(cell):
         slots.append(None)
         plan.append((kind, x, slots[::-1] if from_right else slots))
         x += SLOT * (len(slots) + 1)
-    axis = next(start + SLOT * slots.index(COMPARATOR_NMOS[5])
-                for _, start, slots in plan if COMPARATOR_NMOS[5] in slots)
+    axis = next(start + SLOT * slots.index(TAIL) for _, start, slots in plan if TAIL in slots)
 
     pins = {}
     for kind, start, slots in plan:
@@ -441,8 +450,8 @@ TRACKS = [
 
     # comparator nodes between static tracks
     ("dip", "din"), ("VREFP",), ("outp",), ("VINP", "VINN"), ("outn",), ("VREFN",),
-    ("tail",), ("AOUTP", "AOUTN"), ("mid",), ("SUMP", "SUMN"), ("qb",), ("o1", "qb1"),
-    ("CMP",), ("clkb",), ("strobeb",),
+    ("tail",), ("AOUTP", "AOUTN"), ("mid",), ("SUMP", "SUMN"), ("setb", "resetb"), ("qb",),
+    ("o1", "qb1"), ("CMP",), ("clkb",), ("strobeb",),
 
     ("bp0",), ("bn0",), ("bp1",), ("bn1",), ("bp2",), ("bn2",),
     ("sampe",), ("sampb",), ("qp2e",), ("qp2b",), ("qp1e",), ("qp1b",), ("qp0e",), ("qp0b",),
