@@ -229,12 +229,12 @@ COMPARATOR_NMOS = [
     ("n", "resetb", "outn", "VSSA", 0.42, 0.15),   # XM24
 ]
 LATCH_NMOS_LEFT = [
-    ("n", "o1", "qb", "VSSA", 0.84, 0.15),         # XM16
-    ("n", "CMP", "setb", "o1", 0.84, 0.15),        # XM15
+    ("n", "o1", "setb", "VSSA", 0.84, 0.15),       # XM16
+    ("n", "CMP", "qb", "o1", 0.84, 0.15),          # XM15
 ]
 LATCH_NMOS_RIGHT = [
-    ("n", "qb", "resetb", "qb1", 0.84, 0.15),      # XM19
-    ("n", "qb1", "CMP", "VSSA", 0.84, 0.15),       # XM20
+    ("n", "qb", "CMP", "qb1", 0.84, 0.15),         # XM19
+    ("n", "qb1", "resetb", "VSSA", 0.84, 0.15),    # XM20
 ]
 COMPARATOR_PMOS_LEFT = [
     ("p", "CMP", "setb", "VDDA", 1.0, 0.15),       # XM13
