@@ -33,7 +33,7 @@ The cells are listed below, one hand-written SPICE subcircuit a file in `analog/
 | mahix_ota_add | folded-cascode OTA with switched-capacitor CMFB |
 | mahix_adder | OTA, C2 = Cq per side, unity-gain reset |
 | mahix_quantizer | quantizer core: SAR DAC 4, 2, 1 Cq and Cd = Cq per side, switches, comparator |
-| mahix_comparator | double-tail dynamic comparator with output latch |
+| mahix_comparator | double-tail dynamic comparator, two equal inverters and a NAND set-reset output latch |
 | mahix_tgate, mahix_drv | transmission gate and its driver, used inside every block |
 | mahix_adc | top level |
 | mahix_seq | SystemVerilog sequencer, run in ngspice through d_cosim under Icarus |
@@ -123,35 +123,38 @@ surrounds it. Each bottom plate leaves the array on its own met3 riser, and each
 riser runs between two VCM shields. Every unit has one P top-plate wire along its top edge
 and one N wire along its bottom edge, so both sides see the same coupling. The switches,
 their drivers and the comparator stand in one mirrored row under a channel of met2 tracks,
-with the comparator's tail device on the array's axis.
+with the comparator's tail device on the array's axis. The two NMOS stacks of the output
+latch stand in the sections beside the comparator, one on each side, so that the taps stay
+mirrored about the axis.
 
 ![Quantizer core](doc/mahix_quantizer.png)
 
-The drawn core is summarised below. The figures come from the clean-clone CI run of commit
-506b03a and from the netlist that it extracted, C only. The core's layout script has not
-changed since.
+The drawn core is summarised below. The figures come from `signoff run
+signoff/mahix_quantizer.toml` on commit 7e8d60e and from the netlist that it extracted,
+C only, and gamma from the runs of the next table.
 
 | Item | Figure |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no error |
-| LVS, Magic and netgen | match, 139 devices and 24 ports |
-| Size | 235 × 77 µm, 18 072 µm² |
-| Wiring capacitance | 1 529 fF in all |
-| Top plates, topp and topn | 76 and 77 fF, 19 fF of it between the two |
-| Plate B, cdbp and cdbn | 36 fF each, 14 fF of it to the VCM shields |
-| gamma (extracted, schematic) | 0.715 to 0.748, 0.858 to 0.862 |
+| LVS, Magic and netgen | match, 143 devices and 24 ports |
+| Size | 241 × 77 µm, 18 644 µm² |
+| Wiring capacitance | 1 595 fF in all |
+| Top plates, topp and topn | 77 and 78 fF, 19 fF of it between the two |
+| Plate B, cdbp and cdbn | 37 fF each, 14 fF of it to the VCM shields |
+| gamma (extracted, schematic) | 0.713 to 0.747, 0.858 to 0.862 |
 
 The top-plate wiring lowers gamma, which raises the loop coefficient c to about 1.1
 (`doc/design_review.rst`, D5). The residue error with nominal devices is listed below for
-both views. It comes from `signoff sim signoff/mahix.toml quantizer_residue --samples 0`,
-with and without `--schematic`, on commit 03b6021.
+both views, on commit 7e8d60e. The extracted figures at tt, ss_cold and ff_cold come from
+the run of the table above, and the others from `signoff sim signoff/mahix.toml
+quantizer_residue --samples 0`, with `--schematic` for the schematic column.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt | 1.30 mV | 1.77 mV |
-| ss_cold | 1.19 mV | 1.89 mV |
-| ss_hot | 1.14 mV | 1.84 mV |
-| ff_cold | 1.59 mV | 1.91 mV |
+| tt | 1.30 mV | 1.86 mV |
+| ss_cold | 1.19 mV | 1.90 mV |
+| ss_hot | 1.14 mV | 1.85 mV |
+| ff_cold | 1.59 mV | 2.03 mV |
 
 ## 4 Model and sequencer
 
