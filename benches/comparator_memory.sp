@@ -111,10 +111,10 @@ Xlow  strobe trial vcm vdda vssa memory_search sign=-1
 * Run
 * ------------------------------------------------------------------------------
 * Time points every 0.045 ns through the first 8.5 ns of each trial strobe,
-* where the decision is made. With steps of 0.25 ns at most, the nominal
-* comparator showed an offset of 8.2 mV at tt, and with 0.5 ns a memory of
-* 4.9 mV, against 0.01 mV with steps of 0.05 or 0.025 ns throughout. The nodes
-* load nothing.
+* where the decision is made. In scratch runs of the former NOR latch at tt,
+* steps of 0.25 ns at most gave the nominal comparator an offset of 8.2 mV, and
+* steps of 0.5 ns a memory of 4.9 mV, against 0.01 mV with steps of 0.05 or
+* 0.025 ns throughout. The nodes load nothing.
 Vf1  f1  0 PULSE(0 1m {4*tick-0.5n} 0.045n 0.045n 0.01n 0.1n 85)
 Vf2  f2  0 PULSE(0 1m {8*tick-0.5n} 0.045n 0.045n 0.01n 0.1n 85)
 Vf3  f3  0 PULSE(0 1m {12*tick-0.5n} 0.045n 0.045n 0.01n 0.1n 85)
