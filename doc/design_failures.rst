@@ -11,7 +11,8 @@ quantizer core. Section 6 holds the model bench's own faults: its figures come f
 scratch decks of that bench at tt (the comparator ones from its schematic), and none
 comes from the model's equations. Where a note names a bench, the figure is from a
 ``signoff sim`` run of it. The others (2.1, 2.4, 2.6 and 3.6) come from scratch decks of
-the one block, with the same kit models.
+the one block, with the same kit models. Sections 7 to 10 hold the faults met after the
+specification was met, each with the source of its figures at its head.
 
 2 Bias and OTAs
 ===============
@@ -310,3 +311,100 @@ runs from each adder output to the other side's summing node, which adds no curr
 brings |1 - h| to 0.08 to 0.44 % over the four corners, with h just above 1. The trim
 depends on the coupling of the drawn core, so it must be measured again whenever the core
 is redrawn.
+
+8 Comparator latch
+==================
+
+The figures of this section come from ``signoff sim`` runs of ``comparator_memory`` on the
+schematic comparator with nominal devices, and from scratch decks of that bench at tt and
+ff_cold.
+
+8.1 Decisions taken between time points
+---------------------------------------
+The decision of the comparator depended on the simulator's time step. With points every
+0.25 ns through the strobe, the nominal NOR-latch comparator showed an offset of 8.2 mV at
+tt, and with 0.5 ns a memory of 4.9 mV. A ramp from -20 to +20 mV flipped the decision five
+times at 0.25 ns, and once, at +0.18 mV, with points every 0.045 ns through each
+decision, and runs at 0.05 and 0.025 ns agree with the latter. The regeneration takes
+about 0.5 ns, so a coarse step lands the latch on whichever side the step error favours.
+The memory bench now forces points every 0.045 ns through the first 8.5 ns of each trial
+strobe, and the NOR latch read 0.007 to 0.016 mV over the four corners. Failure note 6.2
+rests on this artefact. The model's comparator deck still takes 0.25 ns points, and there
+the offset sigma of the new latch is 5.15 mV against 5.19 mV at 0.05 ns.
+
+8.2 Pulse without width
+-----------------------
+The source meant to force those time points first had a pulse width of zero. It added no
+points, and the run matched the coarse one exactly. It now has a width of 0.01 ns.
+
+8.3 Stack order of the NAND latch
+---------------------------------
+In the first NAND latch the feedback input sat at the foot of each stack. The stack nodes
+then held the decision in the wiring beside the top plates, and the residue moved by
+0.28 mV with the last decision (2.10 mV against 1.77 mV at tt, nominal, extracted core).
+The inverter inputs now sit at the foot, so both stack nodes are at VSSA in every reset,
+and the residue is 1.86 mV.
+
+8.4 Fault patches on an uncommitted tree
+----------------------------------------
+Regenerating the fault patches with ``git apply`` and ``git checkout`` on a tree with
+uncommitted layout edits wiped those edits. The layout is now committed before the
+patches are written.
+
+9 Run time
+==========
+
+The figures of this section come from scratch copies of the ``adc_dc``, ``startup`` and
+path decks at tt on a machine shared with other simulations.
+
+9.1 Clock from XSPICE gates
+---------------------------
+A ring of XSPICE NOR gates was tried in place of the PULSE clock, to remove its corner
+breakpoints. It first oscillated during the operating point, because its enable bridge
+sees 0 V in the first DC iterations, and with the enable inverted the Icarus side then
+reported a time reversal, because digital events not tied to analog breakpoints are
+processed ahead of analog steps that are later rejected. The analog clock was kept.
+
+9.2 Settings that do not move the step
+--------------------------------------
+``trtol`` of 14 and 20, set as an option or in ``.control``, changed no time point and no
+iteration, because the step near each control edge is held by the charge tolerance. A
+``chgtol`` of 3e-14 meets the run-time ceiling of ``adc_dc`` but moves ``power_uw`` by
+0.12 %, and ``bypass`` biases the static currents (VCM current 8 % low), so neither is
+used in the converter runs. A ``chgtol`` of 1e-13 changed three codes of a whole
+conversion where a 10 us window had shown equal codes, so code equality is checked over
+whole runs only.
+
+9.3 Path record with a longer step
+----------------------------------
+A maximum step of 20 ns in place of 5 ns took 13 % of the points off the path record, but
+the quantizer fit's residual rose from 0.42 to 0.58 mV and e0 from 0.46 to 0.62 mV. The
+path record keeps 5 ns, and runs at a charge tolerance of 3e-14, which moves every
+path-fit parameter by less than a fifth of its standard error.
+
+9.4 Path record not repeatable
+------------------------------
+Two identical path decks gave operating points 1.6 mV apart on the integrator outputs at
+time 0, so k and gamma differ by up to 3e-4 from run to run. Two ``adc_dc`` runs of one
+deck gave equal records. The cause has not been found.
+
+10 Sine record
+==============
+
+10.1 Third harmonic of the input sampling
+-----------------------------------------
+The transistor sine record of the review (finding E6) showed a third harmonic of
+-80.3 dBc at OSR 128 that the model, then at -100.2 dBc, did not carry. Scratch records of
+the whole converter at tt on a sine of 0.4 V and 16.2 kHz over 128 counted cycles (path
+deck, extracted core, nominal devices) were fitted with the integrator relation and one
+extra term at a time. Only a term in x^3 was significant: b3 = -1.23e-3 V^-2 a cycle
+(standard error 0.07e-3) at reltol 1e-3 and -1.51e-3 at reltol 1e-4, which took the
+residual from 53 to 30 uV rms. Terms in Vi^2, Vi^3, the step x - D, the time since reset
+and x^2 dx/dt were not significant, so the compression lies in the sampling of the input
+and not in the OTA. It reaches the output as (b3/b) x^3, about -84 dBc for a -1 dBFS sine,
+and the OSR 128 DC record's residuals of up to 40 uV about its line have the same shape.
+A quarter-size top-plate switch and a four-times-wider input switch each moved the fitted
+b3, which points at the charge that the top-plate switch leaves through the input
+switch's signal-dependent resistance, but that mechanism has not been confirmed. The
+circuit is unchanged. The path fit now carries b3 from the model bench's own path record
+(-1.0e-3 at tt, from 16 cycles), and the model takes it, so its SNDR includes the term.

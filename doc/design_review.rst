@@ -243,7 +243,7 @@ run that covers each finding now, with its figures in ``README.md`` and
        NOR latch showed 0.007 to 0.016 mV, and the ramp of failure note 6.2 flipped once.
      - Project row ``comparator_memory`` (at most 0.5 mV, every corner, nominal
        devices), whose bench forces fine time points through each trial strobe.
-       ``tests/test_memory.py``.
+       ``tests/test_memory.py``. Failure note 8.1.
    * - E4
      - moderate
      - CI took 40.5 minutes and 220 CPU minutes alone on 8 cores, and the quantizer fault
@@ -267,7 +267,7 @@ run that covers each finding now, with its figures in ``README.md`` and
      - ``make records-sine128`` and ``make records-sine32`` (``doc/records.rst``
        section 4). The integrator's input compression b3 x^3 is fitted from the path
        record and carried by the model. ``tests/test_model.py`` holds the third
-       harmonic that b3 gives. Failure note 8.1.
+       harmonic that b3 gives. Failure note 10.1.
    * - F1
      - serious
      - Inverters added ahead of the NOR latch are both high in reset, so the NOR latch
