@@ -159,8 +159,9 @@ quantizer_residue --samples 0`, with `--schematic` for the schematic column.
 ## 4 Model and sequencer
 
 The behavioural model (`mahix/model.py`) runs the loop of the plan's relations with one term
-for each measured effect: integrator leakage and gain, Vi still moving at the top-plate
-opening, the adder's residue return and gain, the quantizer attenuation gamma, the
+for each measured effect: integrator leakage and gain, the compression of the input
+sampling (b3 x³), Vi still moving at the top-plate opening, the adder's residue return,
+gain and lag of the Vi step (q), the quantizer attenuation gamma, the
 feedback-DAC and SAR unit weights of 20 mismatch draws, comparator offsets, and kT/C and OTA
 noise. Its command bench `model` (`mahix/model_bench.py`) simulates the blocks at each
 corner through the sign-off header and netlist: the whole converter on a ramp for the loop
@@ -169,8 +170,20 @@ with mismatch on (`benches/model_caps.sp`), 20 comparators with mismatch on
 (`benches/model_comparator.sp`) and `.noise` of each OTA in its ph2 network
 (`benches/model_noise.sp`). ngspice has no periodic noise analysis, so the OTA noise is an
 estimate from `.noise`, and the bench prints that it is. With `vin_fs` set, the bench also
-runs its own `adc_dc` conversion and compares the model with it. `doc/datasheet.rst`
-section 8 lists the terms, and `doc/records.rst` holds the longer transistor records.
+runs its own `adc_dc` conversion beside the path record and compares the model with it.
+`doc/datasheet.rst` section 8 lists the terms, and `doc/records.rst` holds the longer
+transistor records.
+
+Inside the converter the Vi step is nearly collinear with the held residue, so the path
+fit's h trades against q and is not a measure of the return. The residue return is
+measured on its own bench, `residue_return` (`benches/residue_return.sp`): the integrator,
+the adder and the extracted core under codes chosen so that the held residue and the Vi
+step are set apart, with four cycles whose ph2 is stretched to give the static return.
+It prints |1 - h| at the top-plate opening, and its static and series-settling parts
+apart. The comparator's memory is measured on `comparator_memory`
+(`benches/comparator_memory.sp`), which finds the threshold after three high decisions
+and after three low ones by successive approximation in one transient, with time points
+forced every 0.045 ns through each trial strobe.
 
 The sequencer `rtl/mahix_seq.sv` has a self-checking Icarus testbench, `tb/mahix_seq_tb.sv`
 (bench `seq_bench`), which checks every output at every half tick against the timing table,
@@ -196,12 +209,14 @@ make test    # builds the gm/ID tables, the sequencer and the core's GDS, then r
 
 `make sim VIN_FS=-0.9` converts another input. `make layout` draws the quantizer core,
 `make layout-plot` redraws its picture in `doc/`, and `make crossings` runs the crossings
-outside CI (`doc/crossings.rst`). `make records-osr128` and `make records-offset-gain`
-run the two long transistor records outside CI (`doc/records.rst`), and
+outside CI (`doc/crossings.rst`). `make records-osr128`, `make records-offset-gain`,
+`make records-sine128` and `make records-sine32` run the long transistor records outside
+CI (`doc/records.rst`), and
 `make datasheet DATASHEET_RUN=<run folder>` draws the datasheet's curves and its
 characteristics table from a sign-off run. `make signoff` runs the converter's sign-off, and
 `.ci/run` installs what it needs, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`. The Python packages are numpy,
+configuration in `signoff/` (the converter's on every core, the two short ones beside it
+on one more) and prints `signoff/pending`. The Python packages are numpy,
 scipy, pytest, matplotlib and gdstk (`requirements.txt`). The picture script uses the
 klayout module (`pip install klayout`).
 
