@@ -16,7 +16,7 @@ import numpy as np
 
 from mahix.adc_dc import COLUMNS, conversion_window, decisions, frame_in
 from mahix.decimator import VREF, decimate, write_codes
-from mahix.waveforms import WaveformError, read_waveforms
+from mahix.waveforms import read_table, read_waveforms
 
 NAME = "adc_sine"
 INPUT = "v(xsig)"
@@ -51,15 +51,9 @@ def write_samples(path, instants, samples):
 
 
 def read_samples(path, count):
-    path = Path(path)
-    if not path.is_file():
-        raise SineError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SineError(f"{path} is garbled: {error}") from None
-    if data.shape != (count, 2) or not np.all(np.isfinite(data)):
-        raise SineError(f"{path} holds {data.shape[0]} rows of {data.shape[1]}, expected {count} of 2")
+    data = read_table(path, 2, SineError)
+    if data.shape[0] != count:
+        raise SineError(f"{path} holds {data.shape[0]} samples, expected {count}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SineError(f"{path}: sampling instants do not rise")
     return data[:, 1]
