@@ -51,26 +51,31 @@ XCDN  topn cdbn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * ------------------------------------------------------------------------------
 * Bottom-plate switches
 * ------------------------------------------------------------------------------
-* Default gates (0.84 / 1.68): about 120 kOhm at 0.9 V in ss_cold, so the
-* 200 fF bit-2 plate has a 24 ns time constant. Their charge lands on driven or
-* floating bottom plates and never moves top-plate charge.
-XSP2I bp2 VINP  sampe sampb VDDA VSSA mahix_tgate
+* Reference gates at the default 0.84 / 1.68, input gates at twice that. Their
+* charge lands on driven or floating bottom plates and never moves top-plate
+* charge.
+* The input gates run near mid-rail, where at ss_cold both halves sit close to
+* threshold, and the bottom plates must reach VIN by the top-plate release at
+* 3.5. At the default width the Vth draws of these gates alone moved the
+* residue by up to 2.5 mV at VIN near 0.9 V (mismatch sample 15 at ss_cold,
+* extracted core, rerun with these gates at nominal Vth).
+XSP2I bp2 VINP  sampe sampb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSP2P bp2 VREFP qp2e  qp2b  VDDA VSSA mahix_tgate
 XSP2N bp2 VREFN qn2e  qn2b  VDDA VSSA mahix_tgate
-XSP1I bp1 VINP  sampe sampb VDDA VSSA mahix_tgate
+XSP1I bp1 VINP  sampe sampb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSP1P bp1 VREFP qp1e  qp1b  VDDA VSSA mahix_tgate
 XSP1N bp1 VREFN qn1e  qn1b  VDDA VSSA mahix_tgate
-XSP0I bp0 VINP  sampe sampb VDDA VSSA mahix_tgate
+XSP0I bp0 VINP  sampe sampb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSP0P bp0 VREFP qp0e  qp0b  VDDA VSSA mahix_tgate
 XSP0N bp0 VREFN qn0e  qn0b  VDDA VSSA mahix_tgate
 
-XSN2I bn2 VINN  sampe sampb VDDA VSSA mahix_tgate
+XSN2I bn2 VINN  sampe sampb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSN2P bn2 VREFN qp2e  qp2b  VDDA VSSA mahix_tgate
 XSN2N bn2 VREFP qn2e  qn2b  VDDA VSSA mahix_tgate
-XSN1I bn1 VINN  sampe sampb VDDA VSSA mahix_tgate
+XSN1I bn1 VINN  sampe sampb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSN1P bn1 VREFN qp1e  qp1b  VDDA VSSA mahix_tgate
 XSN1N bn1 VREFP qn1e  qn1b  VDDA VSSA mahix_tgate
-XSN0I bn0 VINN  sampe sampb VDDA VSSA mahix_tgate
+XSN0I bn0 VINN  sampe sampb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSN0P bn0 VREFN qp0e  qp0b  VDDA VSSA mahix_tgate
 XSN0N bn0 VREFP qn0e  qn0b  VDDA VSSA mahix_tgate
 
@@ -81,7 +86,9 @@ XSN0N bn0 VREFP qn0e  qn0b  VDDA VSSA mahix_tgate
 * 3 ticks at ss_cold, where a minimum gate is 240 kOhm at mid-rail (Va = 0 is
 * the worst case), so 3x minimum: 11 time constants. Its channel charge at
 * 3.5 follows Va and shows as a Va gain error of about 0.4 %, the largest
-* residue term at tt, so it is no wider.
+* residue term at tt, so it is no wider. Beside the wider input gates, 4x
+* minimum here took 0.3 mV off the worst draw at ss_cold and added 0.6 mV to
+* the worst at tt (samples 15 and 6, extracted core with the widths scaled).
 XSTP topp AOUTP topene topenb VDDA VSSA mahix_tgate wn=1.26 wp=2.52
 XSTN topn AOUTN topene topenb VDDA VSSA mahix_tgate wn=1.26 wp=2.52
 
@@ -92,12 +99,12 @@ XSGP cdbp SUMP cdvge cdvgb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 XSGN cdbn SUMN cdvge cdvgb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 
 * Hold switch. The last SAR step kicks plate B by about 0.1 V through Cd, and
-* it must be back at VCM within 0.1 mV 60 ns later, at ss_cold and mid-rail:
-* 2x minimum (120 kOhm, 5 ns). Its charge at the hold is common to both sides;
-* the mismatch of the pair is what reaches the residue (+-0.6 mV in the first
-* two draws, growing with the square root of the width), so it is no wider.
-XSCP cdbp VCM cdvcme cdvcmb VDDA VSSA mahix_tgate wn=0.84 wp=1.68
-XSCN cdbn VCM cdvcme cdvcmb VDDA VSSA mahix_tgate wn=0.84 wp=1.68
+* it must be back at VCM 60 ns later, at ss_cold and mid-rail. At 2x minimum
+* the Vth draws of the pair moved the residue by up to 1.6 mV in every cycle
+* (mismatch sample 15 at ss_cold, extracted core), and 4x minimum takes up to
+* 0.6 mV off that. Its charge at the hold is common to both sides.
+XSCP cdbp VCM cdvcme cdvcmb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
+XSCN cdbn VCM cdvcme cdvcmb VDDA VSSA mahix_tgate wn=1.68 wp=3.36
 
 * residue reset, used in reset cycles only
 XSRP topp cdbp cdrste cdrstb VDDA VSSA mahix_tgate wn=0.42 wp=0.84

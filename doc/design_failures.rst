@@ -100,7 +100,8 @@ starts at tick 0.5.
 --------------------
 At minimum size, plate B had not returned to VCM 60 ns after the last SAR step at
 ss_cold, an error of 3.5 mV. At four times minimum, switch mismatch moved the residue by
-about 1 mV a sample. The hold switch is twice the minimum.
+about 1 mV a sample. The hold switch was made twice the minimum, and is four times the
+minimum again in the drawn core (5.5).
 
 3.3 Top-plate switch size
 -------------------------
@@ -212,6 +213,28 @@ between two VCM shields, which take its coupling to VCM (13.9 fF) and leave none
 bottom plate above 0.1 fF. ``adc_dc`` then gave 0.038 % at tt and 0.8 of full scale and
 0.060 % at ff_cold and -0.9. The residue bench does not see this error, because it reads
 Cd before the bottom plates return to VIN.
+
+5.5 Mid-rail switch mismatch
+----------------------------
+With the inverter and NAND latch, mismatch sample 15 at ss_cold gave a residue error of
+6.09 mV, against 3.43 mV for the next sample. Its run was repeated with the Vth or
+capacitance draws of one group of devices set to zero and every other draw kept. The
+top-plate switches moved the two code-3 cycles, which have Va = 0, by 1.7 and 2.3 mV. The
+bottom-plate switches moved the cycle with VIN at 0.96 and 0.84 V by 2.5 mV, and the hold
+switches moved every cycle by 1.3 to 1.6 mV. No other group (comparator, drivers, reset
+and plate-B switches, MIM units) moved a cycle by more than 1 mV. Time points forced every
+0.05 ns through each strobe changed no cycle by more than 0.22 mV, so the time step of the
+bench was not the cause.
+
+Each of these switches passes a node near 0.9 V, where at ss_cold both of its devices sit
+near threshold and its on-resistance follows its Vth draws. The input switches and the
+hold switch were widened to four times the minimum (1.68 / 3.36). With the widths scaled
+in the extracted netlist, that took the sample to 3.19 mV. The top-plate switch stays at
+three times the minimum, because at four times the same netlist raised sample 6 at tt,
+the worst there, from 2.60 to 3.17 mV. No track moved in the redrawn core, and the adder
+outputs keep 0.40 and 0.51 fF to the summing nodes. With the redrawn core, the
+worst of 20 samples is 2.50, 3.06, 2.92 and 2.41 mV at tt, ss_cold, ss_hot and ff_cold,
+against 3.56, 6.09, 3.26 and 3.22 mV before.
 
 6 Model bench
 =============

@@ -204,10 +204,10 @@ def switches(p):
     high, low = ("VREFP", "VREFN") if p else ("VREFN", "VREFP")
     bits = []
     for bit in (2, 1, 0):
-        bits += [tgate(f"{plate}{bit}", vin, "sampe", "sampb"),
+        bits += [tgate(f"{plate}{bit}", vin, "sampe", "sampb", 1.68, 3.36),
                  tgate(f"{plate}{bit}", high, f"qp{bit}e", f"qp{bit}b"),
                  tgate(f"{plate}{bit}", low, f"qn{bit}e", f"qn{bit}b")]
-    centre = [tgate(cdb, "VCM", "cdvcme", "cdvcmb", 0.84, 1.68),
+    centre = [tgate(cdb, "VCM", "cdvcme", "cdvcmb", 1.68, 3.36),
               tgate(cdb, summ, "cdvge", "cdvgb", 1.68, 3.36),
               tgate(top, cdb, "cdrste", "cdrstb", 0.42, 0.84),
               tgate(top, aout, "topene", "topenb", 1.26, 2.52)]
