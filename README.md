@@ -130,7 +130,7 @@ mirrored about the axis.
 ![Quantizer core](doc/mahix_quantizer.png)
 
 The drawn core is summarised below. The figures come from `signoff run
-signoff/mahix_quantizer.toml` on commit 7e8d60e and from the netlist that it extracted,
+signoff/mahix_quantizer.toml` on commit 8912c4b and from the netlist that it extracted,
 C only, and gamma from the runs of the next table.
 
 | Item | Figure |
@@ -138,23 +138,36 @@ C only, and gamma from the runs of the next table.
 | DRC, KLayout deck and Magic full rules | no error |
 | LVS, Magic and netgen | match, 143 devices and 24 ports |
 | Size | 241 × 77 µm, 18 644 µm² |
-| Wiring capacitance | 1 595 fF in all |
+| Wiring capacitance | 1 591 fF in all |
 | Top plates, topp and topn | 77 and 78 fF, 19 fF of it between the two |
 | Plate B, cdbp and cdbn | 37 fF each, 14 fF of it to the VCM shields |
 | gamma (extracted, schematic) | 0.713 to 0.747, 0.858 to 0.862 |
 
 The top-plate wiring lowers gamma, which raises the loop coefficient c to about 1.1
 (`doc/design_review.rst`, D5). The residue error with nominal devices is listed below for
-both views, on commit 7e8d60e. The extracted figures at tt, ss_cold and ff_cold come from
+both views, on commit 8912c4b. The extracted figures at tt, ss_cold and ff_cold come from
 the run of the table above, and the others from `signoff sim signoff/mahix.toml
 quantizer_residue --samples 0`, with `--schematic` for the schematic column.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt | 1.30 mV | 1.86 mV |
-| ss_cold | 1.19 mV | 1.90 mV |
-| ss_hot | 1.14 mV | 1.85 mV |
-| ff_cold | 1.59 mV | 2.03 mV |
+| tt | 1.18 mV | 1.64 mV |
+| ss_cold | 0.97 mV | 1.43 mV |
+| ss_hot | 1.15 mV | 1.64 mV |
+| ff_cold | 1.54 mV | 1.95 mV |
+
+On commit 8912c4b the input and hold switches of the core are four times the minimum
+(`doc/design_failures.rst`, 5.5). The `residue_error` row of section 2 predates that
+change, and the worst of its 20 mismatch samples with the present core is listed below.
+Each figure comes from `signoff sim signoff/mahix.toml quantizer_residue --corner C` on the
+extracted core. The converter rows have not been rerun with this core.
+
+| Corner | Worst of 20 samples | Sample |
+|---|---|---|
+| tt | 2.50 mV | 6 |
+| ss_cold | 3.06 mV | 15 |
+| ss_hot | 2.92 mV | 6 |
+| ff_cold | 2.41 mV | 6 |
 
 ## 4 Model and sequencer
 
