@@ -41,6 +41,8 @@ SOURCES = {
     "startup":           ("extracted core", "schematic"),
     "quantizer_residue": ("extracted", "schematic"),
     "ota_add_loop":      ("extracted core as load", "schematic"),
+    "residue_return":    ("extracted core", "schematic"),
+    "comparator_memory": ("schematic", "schematic"),
     "ota_int_loop":      ("schematic", "schematic"),
     "ota_int_offset":    ("schematic", "schematic"),
     "seq_bench":         ("RTL", "RTL"),
