@@ -274,7 +274,7 @@ def git(root, *arguments):
                                 check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git {' '.join(arguments)} failed: {error}") from None
-    return result.stdout.strip()
+    return result.stdout.rstrip()
 
 
 def provenance(root):

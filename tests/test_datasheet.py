@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -330,3 +331,22 @@ def test_table_row_with_a_bar_in_its_description(tmp_path):
     row = datasheet.read_table(path)[0]
     assert row["Row"] == "Error, |1 - h| of the fit"
     assert row["Worst"] == "2.054"
+
+
+def test_provenance_ignores_only_its_own_outputs(tmp_path):
+    # the first line of git's short status starts with a space when only the work tree changed
+    def git(*arguments):
+        subprocess.run(["git", *arguments], cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    git("config", "user.email", "test@example.com")
+    git("config", "user.name", "test")
+    (tmp_path / "doc").mkdir()
+    for name in ("doc/datasheet.rst", "doc/datasheet_loops.png", "analog.sp"):
+        (tmp_path / name).write_text("one\n")
+    git("add", ".")
+    git("commit", "-qm", "start")
+    for name in ("doc/datasheet.rst", "doc/datasheet_loops.png"):
+        (tmp_path / name).write_text("two\n")
+    assert datasheet.provenance(tmp_path).startswith("commit ")
+    (tmp_path / "analog.sp").write_text("two\n")
+    assert "uncommitted" in datasheet.provenance(tmp_path)
