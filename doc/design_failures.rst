@@ -259,10 +259,9 @@ confirmed by a run, is that ``outp`` and ``outn`` each drive one half of the out
 latch, whose gate-drain capacitances follow its stored state, so the previous decision
 loads one side more. The SAR loop tolerates this, since the residue is the charge actually
 left on the top plates whatever the decisions, but the comparator should not keep it.
-Fix, not yet made because it changes the drawn core: buffer ``outp`` and ``outn`` with
-equal inverters ahead of the SR latch, then run the same ramp again.
-Until then the model takes the threshold that the search finds, memory included
-(sigma 6.7 mV over 20 draws at tt), and the item stands in ``signoff/pending``.
+The latch was later put behind equal inverters, and the memory itself turned out to be
+an artefact of the simulator's time points through the decision (note 8.1). With points
+every 0.045 ns the former latch shows no memory above 0.02 mV.
 
 6.3 Read time of a moving input
 -------------------------------

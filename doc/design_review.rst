@@ -158,10 +158,8 @@ below come from simulations, each named in ``doc/design_failures.rst``.
        OSR 32 cannot resolve it.
      - Adder OTA at 1.5 times its first-cut currents and widths.
      - Project row ``adder_settling`` (at most 0.5 %, every corner) of ``ota_add_loop``,
-       which loads the adder with the quantizer core itself. Inside the converter the
-       project row ``residue_return`` of the model bench fits it from the path record; it
-       is unmet and stands in ``signoff/pending``, and the model takes the fitted value.
-       Failure note 2.8.
+       which loads the adder with the quantizer core itself, and project row
+       ``residue_return`` of its own bench (E1). Failure note 2.8.
    * - D3
      - serious
      - The quantizer core's inner enable nets had the ports' names in lower case, so
@@ -191,11 +189,9 @@ below come from simulations, each named in ``doc/design_failures.rst``.
      - The comparator decides by its last state while the input is under about 10 mV:
        a slow ramp flips the decision three times, with nominal devices. The SAR still
        holds the true residue, since that is the charge left on the top plates.
-     - None yet. Equal inverters ahead of the output SR latch would change the drawn
-       core.
-     - The model bench's offset search, which finds the threshold with the memory
-       included. Open item ``comparator_memory`` in ``signoff/pending``. Failure note
-       6.2.
+     - Equal inverters ahead of a NAND set-reset latch, and the core redrawn (E3). The
+       memory itself came from coarse time points through the decision.
+     - Project row ``comparator_memory``. Failure notes 6.2 and 8.1.
 
 4 Findings on the third step and on the later plan
 ==================================================
