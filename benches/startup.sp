@@ -74,6 +74,11 @@ XDUT vinp vinn vrefp vrefn vcm ibias cmp p1 p1e p2 p2e rsti cmrst
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+* The charge tolerance is ten times the default. At every corner it moved
+* cm_offset_mv by at most 0.24 mV and no other figure by more than 0.001, and
+* took a third off the stock build's run time.
+.option chgtol=1e-13
+
 * Bias branch currents: VBP, VBPC, VBN and VBNC diodes
 .control
 set num_threads=1
@@ -83,10 +88,13 @@ option numdgt=8
 save v(p1) v(vcm) v(xdut.ioutp) v(xdut.ioutn) v(xdut.aoutp) v(xdut.aoutn)
 + @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
-tran 20n 31u
+* The state repeats every four cycles from about 12 us at every corner, and the
+* post judges the four cycles up to 15 us.
+tran 20n 16u
 wrdata startup.txt v(p1) v(vcm) v(xdut.ioutp) v(xdut.ioutn) v(xdut.aoutp) v(xdut.aoutn)
 + @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
+rusage time
 .endc
 
 .end

@@ -8,7 +8,12 @@ sequencer's cycle, on a grid that is aligned to the first falling edge of P1
 after reset and runs back to the end of the supply ramp. The converter is
 ready from the first sample after which every quantity stays within its band
 of its design value (VCM, or the branch's design current) and within its band
-of the sample nearest 30 us, the end of the record.
+of the sample nearest 15 us, the end of the record.
+
+The offset and bias figures are the worst of the last four samples. At mid-scale
+the codes repeat every four cycles, and the common modes follow that pattern,
+so the worst of one period is at least the value at any later sample once the
+state is periodic, and more while it still converges.
 """
 
 import os
@@ -24,9 +29,13 @@ TICK = 1 / 8.32e6
 CYCLE = 8 * TICK
 SAMPLE_TICK = 3.0
 RAMP_END = 5e-6
-FINAL = 30e-6
+FINAL = 15e-6
+PERIOD = 4
 CM_BAND = 0.020
 BIAS_BAND = 0.05
+
+# a tenth of a band in one period means the record ended too early
+DRIFT = 0.1
 
 COMMON_MODES = {
     "integrator": ("v(xdut.ioutp)", "v(xdut.ioutn)"),
@@ -106,7 +115,7 @@ def ready_time(samples, times):
 
 
 def check_final(samples, vcm):
-    """Final common modes at VCM and bias currents at their design values."""
+    """Final common modes at VCM, bias currents at their design values, and neither moving."""
     faults = []
     for name, (values, band, design, _) in samples.items():
         final = values[-1]
@@ -114,6 +123,12 @@ def check_final(samples, vcm):
             faults.append(f"{name} settles at {final:.4f} V, {1e3 * (final - vcm):+.1f} mV from VCM")
         if design is not None and abs(final - design) > BIAS_BAND * design:
             faults.append(f"{name} settles at {final * 1e9:.1f} nA against {design * 1e9:.1f} nA")
+        width = band if band is not None else BIAS_BAND * design
+        if len(values) <= PERIOD:
+            faults.append(f"{name} has {len(values)} samples, fewer than {PERIOD + 1}")
+        elif abs(final - values[-1 - PERIOD]) > DRIFT * width:
+            faults.append(f"{name} still moves by {abs(final - values[-1 - PERIOD]) / width:.2f} "
+                          f"of its band in the last {PERIOD} cycles")
     if faults:
         raise StartupError("; ".join(faults))
 
@@ -123,9 +138,10 @@ def evaluate(waves):
     samples = quantities(waves, times)
     vcm = float(np.interp(times[-1], waves["time"], waves["v(vcm)"]))
     check_final(samples, vcm)
-    offsets = [abs(values[-1] - vcm) for values, _, design, _ in samples.values() if design is None]
-    errors = [abs(values[-1] - design) / design for values, _, design, _ in samples.values()
-              if design is not None]
+    offsets = [np.max(np.abs(values[-PERIOD:] - vcm))
+               for values, _, design, _ in samples.values() if design is None]
+    errors = [np.max(np.abs(values[-PERIOD:] - design)) / design
+              for values, _, design, _ in samples.values() if design is not None]
     return {
         "ready": ready_time(samples, times) - RAMP_END,
         "final": {name: values[-1] for name, (values, *_) in samples.items()},

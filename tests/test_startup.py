@@ -12,7 +12,7 @@ CYCLE = startup.CYCLE
 RELEASE = 5.5e-6
 
 
-def record(cm_tau=(2e-6, 1e-6), bias_tau=0.5e-6, cm_final=(0.9, 0.9), bias_scale=1.0, stop=31e-6):
+def record(cm_tau=(1e-6, 0.5e-6), bias_tau=0.5e-6, cm_final=(0.9, 0.9), bias_scale=1.0, stop=16e-6):
     """Exponential settling from the ramp end, P1 clocked from the release."""
     time = np.arange(0, stop, 10e-9)
     after = np.clip(time - startup.RAMP_END, 0, None)
@@ -45,24 +45,24 @@ def write_record(path, waves):
 # ------------------------------------------------------------------------------
 
 def test_ready_follows_the_slowest_common_mode():
-    # 0.3 V step into a 20 mV band with a 2 us time constant: 5.42 us
-    expected = settle_time(2e-6, startup.CM_BAND, 0.3)
+    # 0.3 V step into a 20 mV band with a 1 us time constant: 2.71 us
+    expected = settle_time(1e-6, startup.CM_BAND, 0.3)
     ready = startup.evaluate(record())["ready"]
     assert expected <= ready <= expected + CYCLE
 
 
 def test_worst_quantity_in_either_order():
-    first = startup.evaluate(record(cm_tau=(3e-6, 1e-6)))["ready"]
-    second = startup.evaluate(record(cm_tau=(1e-6, 3e-6)))["ready"]
-    expected = settle_time(3e-6, startup.CM_BAND, 0.3)
+    first = startup.evaluate(record(cm_tau=(1e-6, 0.4e-6)))["ready"]
+    second = startup.evaluate(record(cm_tau=(0.4e-6, 1e-6)))["ready"]
+    expected = settle_time(1e-6, startup.CM_BAND, 0.3)
     assert expected <= first <= expected + CYCLE
     assert expected <= second <= expected + CYCLE
 
 
 def test_slow_bias_sets_the_ready_time():
     # 5 % band: ln(20) time constants
-    ready = startup.evaluate(record(cm_tau=(0.5e-6, 0.5e-6), bias_tau=2e-6))["ready"]
-    expected = settle_time(2e-6, startup.BIAS_BAND, 1.0)
+    ready = startup.evaluate(record(cm_tau=(0.5e-6, 0.5e-6), bias_tau=1e-6))["ready"]
+    expected = settle_time(1e-6, startup.BIAS_BAND, 1.0)
     assert expected <= ready <= expected + CYCLE
 
 
@@ -70,16 +70,16 @@ def test_slow_bias_sets_the_ready_time():
 def test_ready_against_the_design_value(finals):
     # Settling from 0.3 V below a final value 15 mV under VCM: the final band is
     # reached after ln(15) time constants, the band about VCM only after ln(60).
-    result = startup.evaluate(record(cm_tau=(2e-6, 2e-6), cm_final=finals))
-    expected = settle_time(2e-6, startup.CM_BAND - 0.015, 0.3)
+    result = startup.evaluate(record(cm_tau=(1e-6, 1e-6), cm_final=finals))
+    expected = settle_time(1e-6, startup.CM_BAND - 0.015, 0.3)
     assert expected <= result["ready"] <= expected + CYCLE
 
 
 def test_bias_ready_against_the_design_current():
     # 3 % low at the end: within 5 % of the design current after ln(0.97 / 0.02)
     # time constants, against ln(20) for the band about the final value
-    result = startup.evaluate(record(cm_tau=(0.2e-6, 0.2e-6), bias_tau=2e-6, bias_scale=0.97))
-    expected = 2e-6 * np.log(0.97 / 0.02)
+    result = startup.evaluate(record(cm_tau=(0.2e-6, 0.2e-6), bias_tau=1e-6, bias_scale=0.97))
+    expected = 1e-6 * np.log(0.97 / 0.02)
     assert expected <= result["ready"] <= expected + CYCLE
 
 
@@ -90,8 +90,8 @@ def test_main_prints_ready(tmp_path, monkeypatch, capsys):
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     figures = dict(line.split(" = ") for line in lines)
     assert sorted(figures) == ["bias_error_pct", "cm_offset_mv", "ready_us"]
-    assert float(figures["ready_us"]) == pytest.approx(5.42, abs=1.0)
-    assert float(figures["cm_offset_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["ready_us"]) == pytest.approx(2.71, abs=1.0)
+    assert float(figures["cm_offset_mv"]) == pytest.approx(0.0, abs=0.5)
 
 
 @pytest.mark.parametrize("finals", [(0.912, 0.895), (0.895, 0.912)])
@@ -99,6 +99,24 @@ def test_offset_is_the_worse_common_mode(finals):
     # 12 mV above VCM on one OTA and 5 mV below on the other, in both orders
     result = startup.evaluate(record(cm_final=finals))
     assert result["cm_offset"] == pytest.approx(0.012, abs=1e-4)
+
+
+def test_offset_is_the_worst_of_the_last_period():
+    # the integrator 4 mV high around the third sample from the end only
+    waves = record()
+    times = startup.sample_times(waves)
+    bump = np.where(np.abs(waves["time"] - times[-3]) < 0.5 * CYCLE, 0.004, 0.0)
+    positive, negative = startup.COMMON_MODES["integrator"]
+    waves[positive] = waves[positive] + bump
+    waves[negative] = waves[negative] + bump
+    assert startup.evaluate(waves)["cm_offset"] == pytest.approx(0.004, abs=3e-4)
+
+
+def test_still_moving_at_the_end_fails():
+    # a 3 us time constant leaves the common mode moving by more than a tenth of
+    # its band over the last four cycles
+    with pytest.raises(startup.StartupError, match="still moves"):
+        startup.evaluate(record(cm_tau=(3e-6, 0.5e-6)))
 
 
 def test_bias_error_known_answer():
@@ -139,7 +157,7 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 def test_short_record_fails():
     with pytest.raises(startup.WaveformError):
-        startup.evaluate(record(stop=25e-6))
+        startup.evaluate(record(stop=14e-6))
 
 
 def test_sequencer_stopped_fails():
