@@ -91,6 +91,11 @@ Vhcm   hcm 0 0.6
 .control
 set num_threads=1
 option reltol=1e-4
+* Every DC point of the hold trims fails Newton from the point before and
+* falls back to gmin stepping, so the Newton attempts ahead of it are cut
+* short (itl2) or skipped (noopiter).
+option itl2=10
+option noopiter
 
 set ph2_sources   = ( vp2 vp2e )
 set ph1_sources   = ( vp1 vp1e )
@@ -143,12 +148,13 @@ foreach level $levels
   let down = -$kick/2
   alter @vkp[pwl] = [ 0 0 3815.95n 0 3816.95n $&up 6u $&up ]
   alter @vkn[pwl] = [ 0 0 3815.95n 0 3816.95n $&down 6u $&down ]
-  tran 2n 5268n
+  tran 10n 5268n
   let since = time - 4267.15625n
   let va = v(xq.topp) - v(xq.topn)
   wrdata settle_{$level}.dat since va
   let next = $case + 1
   set case = "$&next"
 end
+rusage time
 .endc
 .end

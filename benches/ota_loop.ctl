@@ -16,7 +16,7 @@ shell rm -f op_diff.txt
 * ------------------------------------------------------------------------------
 * Clocked steady state, two reset cycles and three more
 * ------------------------------------------------------------------------------
-tran 2n 4818n
+tran 10n 4818n
 set clocked = $curplot
 meas tran supply_v find v(vdda) at=1u > /dev/null
 set supply = "$&supply_v"
@@ -79,13 +79,15 @@ foreach phase ph2 ph1
   * frozen output common mode equals the clocked one, and op_diff.txt judges the
   * CMC node itself. Where the summing nodes float, the N-side hold is trimmed
   * for the clocked output difference the same way, and the CMC hold once more.
+  * Each sweep has 11 points, because every DC point here falls back to gmin
+  * stepping, and each span is the step of the sweep before.
   set holds = ( vhcm vhcm vhcm )
-  set spans = ( 0.002 0.0002 2e-05 )
+  set spans = ( 0.002 0.0004 8e-05 )
   foreach name $floating
     strcmp match $name $phase
     if $match = 0
       set holds = ( $holds vhsn vhsn vhsn vhcm vhcm )
-      set spans = ( $spans 0.002 0.0002 2e-05 0.0002 2e-05 )
+      set spans = ( $spans 0.002 0.0004 8e-05 0.0004 8e-05 )
     end
   end
 
@@ -102,7 +104,7 @@ foreach phase ph2 ph1
     end
     let lo = $center - $span
     let hi = $center + $span
-    let increment = $span/10
+    let increment = $span/5
     dc $hold $&lo $&hi $&increment
     if $kind = 0
       let swept = (v(outp) + v(outn))/2
