@@ -50,7 +50,11 @@ XCL   cmp vssa sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
 * Run
 * ------------------------------------------------------------------------------
 * reltol 1e-3 moves h by 0.08 % against 1e-4, more than the 0.05 % that the
-* figure must resolve.
+* figure must resolve. A charge tolerance of 3e-14 saves about an eighth of the
+* run, and with the single reset cycle it moved return_error_pct by at most
+* 0.0044 % over the four corners. 1e-13 moved it by 0.039 % at ss_cold.
+.option chgtol=3e-14
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,6 +66,7 @@ save v(topen) v(p1) v(xdut.xq.topp) v(xdut.xq.topn) v(xdut.xq.cdbp) v(xdut.xq.cd
 tran 20n $&t_end
 wrdata residue_return.dat v(topen) v(p1) v(xdut.xq.topp) v(xdut.xq.topn) v(xdut.xq.cdbp)
 + v(xdut.xq.cdbn) v(xdut.ioutp) v(xdut.ioutn)
+rusage time
 .endc
 
 .end
