@@ -152,6 +152,7 @@ option numdgt=8
 tran 0.5n 6.43u
 wrdata comparator_memory.dat v(strobe) v(xhigh.inp) v(xhigh.inn) v(xhigh.out)
 + v(xlow.inp) v(xlow.inn) v(xlow.out)
+rusage time
 .endc
 
 .end

@@ -36,5 +36,6 @@ let offset_mv = 1000*(v(outp) - v(outn))
 let offset_abs_mv = abs(offset_mv)
 let cm_offset_mv = 1000*((v(outp) + v(outn))/2 - 0.9)
 print offset_mv offset_abs_mv cm_offset_mv
+rusage time
 .endc
 .end
