@@ -410,6 +410,40 @@ Two identical path decks gave operating points 1.6 mV apart on the integrator ou
 time 0, so k and gamma differ by up to 3e-4 from run to run. Two ``adc_dc`` runs of one
 deck gave equal records. The cause has not been found.
 
+9.5 Simulator settings in the residue bench
+--------------------------------------------
+Scratch copies of the quantizer_residue deck of commit 71f9d81, with all 16 cycles, were
+run for the worst mismatch draw of each corner with the fast build. A charge tolerance of 1e-13 saved about
+a tenth of the run, but moved unit_cap_dev_pct of single draws by up to 0.19 % (0.114 to
+0.277 % at tt, draw 6, where the row's sigma over 20 draws is 0.055 %) and
+residue_error_mv by up to 0.16 mV. A ``trtol`` of 14 saved 8 % and moved
+residue_error_mv by up to 0.19 mV (2.92 to 3.11 mV at ss_hot). Gear integration took
+20 % longer. A maximum step of 20 ns in place of 10 ns saved nothing, because the time
+points sit in the strobes, about 70 after each one, where the latch regenerates. None of
+them is used, and the bench was shortened by its cycles instead.
+
+9.6 Charge tolerance and bypass in the residue-return bench
+-----------------------------------------------------------
+A charge tolerance of 1e-13 took 30 % off the residue_return bench of commit 71f9d81
+(fast build, four corners), but moved return_error_pct at ss_cold from 0.3835 to
+0.4224 %, three times a tenth of that corner's margin (0.012 %). ``bypass=1`` moved it to 0.3695 % and saved nothing. On top of
+the settings now used, a maximum step of 40 ns and a reltol of 3e-4 each saved nothing
+and moved return_error_pct by up to 0.012 % against the first run, and without reset
+cycles the bench read 0.19 % at ss_cold and could not be read at tt and ff_cold. The
+bench runs at a charge tolerance of 3e-14 with one reset cycle, which moved
+return_error_pct by at most 0.0044 %.
+
+9.7 Hold trims by bisection
+---------------------------
+In the loop benches every point of the DC sweeps that trim the frozen holds falls back to
+gmin stepping, and those sweeps took 8 of the 13 s of ota_add_loop at ss_cold (commit
+71f9d81, fast build). A bisection with single operating points, five halvings a trim, took 4.7 s for the
+trims, no less than sweeps of 11 points, because each new hold value costs as much as a
+sweep point, and op_diff_mv rose from 0.14 to 0.78 mV against the post's limit of 1 mV.
+Two sweeps a trim in place of three raised op_diff_mv to 0.63 mV at ss_hot. The trims now
+use three sweeps of 11 points, each spanning the step of the sweep before, with the Newton
+attempts ahead of gmin stepping cut short (``itl2=10``, ``noopiter``).
+
 10 Sine record
 ==============
 
