@@ -91,9 +91,10 @@ Vhcm   hcm 0 0.6
 .control
 set num_threads=1
 option reltol=1e-4
-* Every DC point of the hold trims fails Newton from the point before and
-* falls back to gmin stepping, so the Newton attempts ahead of it are cut
-* short (itl2) or skipped (noopiter).
+* With the core as load, every DC point of the hold trims fails Newton from
+* the point before and falls back to gmin stepping, so the Newton attempts
+* ahead of it are cut short (itl2) or skipped (noopiter). The integrator's
+* loop bench converges without them and runs slower with these options.
 option itl2=10
 option noopiter
 

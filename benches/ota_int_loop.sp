@@ -86,11 +86,6 @@ Vhcm   hcm 0 0.6
 .control
 set num_threads=1
 option reltol=1e-4
-* Every DC point of the hold trims fails Newton from the point before and
-* falls back to gmin stepping, so the Newton attempts ahead of it are cut
-* short (itl2) or skipped (noopiter).
-option itl2=10
-option noopiter
 
 set ph2_sources   = ( vp2 vp2e vdac )
 set ph1_sources   = ( vp1 vp1e )

@@ -79,8 +79,7 @@ foreach phase ph2 ph1
   * frozen output common mode equals the clocked one, and op_diff.txt judges the
   * CMC node itself. Where the summing nodes float, the N-side hold is trimmed
   * for the clocked output difference the same way, and the CMC hold once more.
-  * Each sweep has 11 points, because every DC point here falls back to gmin
-  * stepping, and each span is the step of the sweep before.
+  * Each sweep has 11 points, and each span is the step of the sweep before.
   set holds = ( vhcm vhcm vhcm )
   set spans = ( 0.002 0.0004 8e-05 )
   foreach name $floating

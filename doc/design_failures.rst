@@ -435,14 +435,16 @@ return_error_pct by at most 0.0044 %.
 
 9.7 Hold trims by bisection
 ---------------------------
-In the loop benches every point of the DC sweeps that trim the frozen holds falls back to
-gmin stepping, and those sweeps took 8 of the 13 s of ota_add_loop at ss_cold (commit
-71f9d81, fast build). A bisection with single operating points, five halvings a trim, took 4.7 s for the
-trims, no less than sweeps of 11 points, because each new hold value costs as much as a
-sweep point, and op_diff_mv rose from 0.14 to 0.78 mV against the post's limit of 1 mV.
+In ota_add_loop every point of the DC sweeps that trim the frozen holds falls back to gmin
+stepping, and those sweeps took 8 of the 13 s of the run at ss_cold (commit 71f9d81, fast
+build). A bisection with single operating points, five halvings a trim, took 4.7 s for
+the trims, no less than sweeps of 11 points, because each new hold value costs as much as
+a sweep point, and op_diff_mv rose from 0.14 to 0.78 mV against the post's limit of 1 mV.
 Two sweeps a trim in place of three raised op_diff_mv to 0.63 mV at ss_hot. The trims now
-use three sweeps of 11 points, each spanning the step of the sweep before, with the Newton
-attempts ahead of gmin stepping cut short (``itl2=10``, ``noopiter``).
+use three sweeps of 11 points, each spanning the step of the sweep before, and the adder
+bench cuts short the Newton attempts ahead of gmin stepping (``itl2=10``, ``noopiter``).
+In ota_int_loop, whose DC points converge, the same options took the run from 3.6 to 6.9 s
+at ss_cold, so it runs without them.
 
 10 Sine record
 ==============
