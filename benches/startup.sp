@@ -90,7 +90,7 @@ save v(p1) v(vcm) v(xdut.ioutp) v(xdut.ioutn) v(xdut.aoutp) v(xdut.aoutn)
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
 * The state repeats every four cycles from about 12 us at every corner, and the
 * post judges the four cycles up to 15 us.
-tran 20n 16u
+tran 20n 15.1u
 wrdata startup.txt v(p1) v(vcm) v(xdut.ioutp) v(xdut.ioutn) v(xdut.aoutp) v(xdut.aoutn)
 + @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]
