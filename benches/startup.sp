@@ -75,7 +75,7 @@ XDUT vinp vinn vrefp vrefn vcm ibias cmp p1 p1e p2 p2e rsti cmrst
 * Run
 * ------------------------------------------------------------------------------
 * The charge tolerance is ten times the default. At every corner it moved
-* cm_offset_mv by at most 0.24 mV and no other figure by more than 0.001, and
+* cm_offset_mv by at most 0.29 mV and no other figure by more than 0.001, and
 * took a third off the stock build's run time.
 .option chgtol=1e-13
 
