@@ -92,5 +92,6 @@ set ph1_sources   = ( vp1 vp1e )
 set reset_sources = ( vrsti vcmrst )
 set floating      = ( ph2 ph1 )
 source $ROOT/benches/ota_loop.ctl
+rusage time
 .endc
 .end
