@@ -20,21 +20,25 @@ Rcm   vcm_s   vcm   50
 * ------------------------------------------------------------------------------
 * Cycle 0 calibrates at x = Va = 0. Cycles 1 to 8 sit in the middle of codes
 * 0 to 7, so every code is chosen whatever the offset. Code 7 sits at u = 1.0 V,
-* which stays inside it for gamma from 0.7 to 0.86. Va = 0.736 (x - u), with
-* gamma of the extracted core at tt, and |x|, |Va| <= 0.45 V. Values change at
-* tick 0.5, after the residue has been read.
-* Seven more cycles, 2 mV from each threshold, were dropped to halve the run
-* time. Over 20 draws at each of the four corners their errors followed the
-* middle cycle of the code that they chose, and none of them set the worst.
+* which stays inside it for gamma from 0.7 to 0.86. Cycles 9 to 15 lie 2 mV
+* above D1, below D2, above D3 and so on. Va = 0.736 (x - u), with gamma of the
+* extracted core at tt, and |x|, |Va| <= 0.45 V. Values change at tick 0.5,
+* after the residue has been read.
 Vinp  vinp_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 0.70000 1982.59375n 0.70000 1983.59375n 0.75000 2944.09375n 0.75000
 + 2945.09375n 0.95000 3905.59375n 0.95000 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 1.07500 5828.59375n 1.07500
-+ 5829.59375n 1.00000 6790.09375n 1.00000 6791.09375n 1.12500 7751.59375n 1.12500 7752.59375n 1.12500
++ 5829.59375n 1.00000 6790.09375n 1.00000 6791.09375n 1.12500 7751.59375n 1.12500 7752.59375n 1.12500 8713.09375n 1.12500
++ 8714.09375n 0.67500 9674.59375n 0.67500 9675.59375n 0.70614 10636.09375n 0.70614 10637.09375n 1.00000 11597.59375n 1.00000
++ 11598.59375n 0.96329 12559.09375n 0.96329 12560.09375n 0.95000 13520.59375n 0.95000 13521.59375n 1.12500 14482.09375n 1.12500
++ 14483.09375n 1.10000
 + )
 Vinn  vinn_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 1.10000 1982.59375n 1.10000 1983.59375n 1.05000 2944.09375n 1.05000
 + 2945.09375n 0.85000 3905.59375n 0.85000 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.72500 5828.59375n 0.72500
-+ 5829.59375n 0.80000 6790.09375n 0.80000 6791.09375n 0.67500 7751.59375n 0.67500 7752.59375n 0.67500
++ 5829.59375n 0.80000 6790.09375n 0.80000 6791.09375n 0.67500 7751.59375n 0.67500 7752.59375n 0.67500 8713.09375n 0.67500
++ 8714.09375n 1.12500 9674.59375n 1.12500 9675.59375n 1.09386 10636.09375n 1.09386 10637.09375n 0.80000 11597.59375n 0.80000
++ 11598.59375n 0.83671 12559.09375n 0.83671 12560.09375n 0.85000 13520.59375n 0.85000 13521.59375n 0.67500 14482.09375n 0.67500
++ 14483.09375n 0.70000
 + )
 Rinp  vinp_s vinp 1k
 Rinn  vinn_s vinn 1k
@@ -43,12 +47,18 @@ Rinn  vinn_s vinn 1k
 Vap   vap_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 1.03668 1982.59375n 1.03668 1983.59375n 0.97885 2944.09375n 0.97885
 + 2945.09375n 1.03143 3905.59375n 1.03143 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.93417 5828.59375n 0.93417
-+ 5829.59375n 0.78435 6790.09375n 0.78435 6791.09375n 0.78172 7751.59375n 0.78172 7752.59375n 0.69750
++ 5829.59375n 0.78435 6790.09375n 0.78435 6791.09375n 0.78172 7751.59375n 0.78172 7752.59375n 0.69750 8713.09375n 0.69750
++ 8714.09375n 0.97024 9674.59375n 0.97024 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 1.02018 11597.59375n 1.02018
++ 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 0.79412 13520.59375n 0.79412 13521.59375n 0.82976 14482.09375n 0.82976
++ 14483.09375n 0.71526
 + )
 Van   van_s 0 PWL(
 + 0.00000n 0.90000 1021.09375n 0.90000 1022.09375n 0.76332 1982.59375n 0.76332 1983.59375n 0.82115 2944.09375n 0.82115
 + 2945.09375n 0.76857 3905.59375n 0.76857 3906.59375n 0.90000 4867.09375n 0.90000 4868.09375n 0.86583 5828.59375n 0.86583
-+ 5829.59375n 1.01565 6790.09375n 1.01565 6791.09375n 1.01828 7751.59375n 1.01828 7752.59375n 1.10250
++ 5829.59375n 1.01565 6790.09375n 1.01565 6791.09375n 1.01828 7751.59375n 1.01828 7752.59375n 1.10250 8713.09375n 1.10250
++ 8714.09375n 0.82976 9674.59375n 0.82976 9675.59375n 0.90000 10636.09375n 0.90000 10637.09375n 0.77982 11597.59375n 0.77982
++ 11598.59375n 0.90000 12559.09375n 0.90000 12560.09375n 1.00588 13520.59375n 1.00588 13521.59375n 0.97024 14482.09375n 0.97024
++ 14483.09375n 1.08474
 + )
 Rap   vap_s aoutp 3k
 Ran   van_s aoutn 3k
@@ -159,8 +169,8 @@ XCL   cmp vssa sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58 MF=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 9 cycles, and 0.3 tick more to read the last residue
-tran 10n 8.6896u
+* 16 cycles, and 0.3 tick more to read the last residue
+tran 10n 15.4201u
 wrdata residue.dat v(xq.topp) v(xq.topn) v(xq.cdbp) v(xq.cdbn) v(vinp_s) v(vinn_s)
 + v(vap_s) v(van_s) v(vrefp_s) v(vrefn_s) v(qp2) v(qp1) v(qp0) v(qn2) v(qn1) v(qn0)
 + v(strobe) v(cdvcm)

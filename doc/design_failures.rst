@@ -420,7 +420,9 @@ residue_error_mv by up to 0.16 mV. A ``trtol`` of 14 saved 8 % and moved
 residue_error_mv by up to 0.19 mV (2.92 to 3.11 mV at ss_hot). Gear integration took
 20 % longer. A maximum step of 20 ns in place of 10 ns saved nothing, because the time
 points sit in the strobes, about 70 after each one, where the latch regenerates. None of
-them is used, and the bench was shortened by its cycles instead.
+them is used. Dropping the seven cycles that lie 2 mV from a threshold halved the run and
+left every figure of the 80 draws equal, but those cycles hold the largest residues and
+choose codes that the planted bit-1 fault otherwise leaves unchosen, so all 16 cycles stay.
 
 9.6 Charge tolerance and bypass in the residue-return bench
 -----------------------------------------------------------

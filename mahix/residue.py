@@ -58,9 +58,6 @@ WINDOW = 0.1
 DECISION_MARGIN = 0.06
 TOP_MARGIN = 0.04
 
-# limit of the residue_error row, in signoff/mahix.limits.toml
-ROW_LIMIT = 6e-3
-
 
 class ResidueError(Exception):
     pass
@@ -252,22 +249,17 @@ def measure(record):
             misses += 1
         error = cycle.residue() - (va + gamma * (target - x))
         rows.append((cycle.start, code, u, error))
-    # A code that no cycle chose leaves its level unjudged, so the run stops,
-    # unless the cycles measured already fail the row. A wrong DAC level moves
-    # inputs off their codes and leaves tens of millivolts of error.
-    errors = np.array([row[3] for row in rows])
-    worst = float(np.max(np.abs(errors)))
-    missing = sorted(set(range(8)) - {row[1] for row in rows})
-    if missing and worst <= ROW_LIMIT:
-        raise ResidueError(f"codes {missing} never chosen")
+    codes = {row[1] for row in rows}
+    if codes != set(range(8)):
+        raise ResidueError(f"codes {sorted(set(range(8)) - codes)} never chosen")
 
+    errors = np.array([row[3] for row in rows])
     return {
         "gamma":      gamma,
         "unit_dev":   unit_dev,
         "rows":       rows,
         "misses":     misses,
-        "missing":    missing,
-        "worst":      worst,
+        "worst":      float(np.max(np.abs(errors))),
         "systematic": float(np.mean(errors)),
         "random":     float(np.max(np.abs(errors - np.mean(errors)))),
     }
@@ -280,8 +272,6 @@ def measure(record):
 def report(result):
     for start, code, u, error in result["rows"]:
         print(f"cycle {start * 1e9:9.1f} ns  code {code}  u {u:+.4f} V  error {error * 1e3:+.3f} mV")
-    if result["missing"]:
-        print(f"codes {result['missing']} never chosen")
     print(f"gamma = {result['gamma']:.5f}")
     print(f"residue_cycles = {len(result['rows'])}")
     print(f"floor_misses = {result['misses']}")

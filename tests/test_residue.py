@@ -217,20 +217,6 @@ def test_missing_code_fails():
         residue.measure(build(every_code()[:7]))
 
 
-def test_missing_code_with_a_failing_error_is_measured(capsys):
-    # 10 mV on code 2 already fails the row, so the run is judged, not stopped
-    result = residue.measure(build(every_code(error_at=2, error=0.010)[:7]))
-    assert result["missing"] == [7]
-    assert result["worst"] == pytest.approx(0.010, abs=2e-6)
-    residue.report(result)
-    assert "codes [7] never chosen" in capsys.readouterr().out
-
-
-def test_missing_code_within_the_limit_fails():
-    with pytest.raises(residue.ResidueError, match="never chosen"):
-        residue.measure(build(every_code(error_at=2, error=0.005)[:7]))
-
-
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
