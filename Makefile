@@ -120,19 +120,21 @@ records-offset-gain: build
 	exit $$status
 
 # Every conversion of a sine record is its own run from reset, so all of them
-# run at once, one core each.
-SINE_J ?= 8
+# run at once, one core each. Each corner is a record of its own, in its own
+# folder and table.
+SINE_J      ?= 8
+SINE_CORNER ?= tt
 
 records-sine128 records-sine32: records-sine%: build
 	$(PYTHON) -m mahix.records check $(CONFIG) $(RECORDS)
-	rm -rf $(RECORDS_OUT)/sine$*
-	$(PYTHON) -m mahix.records stamp $(RECORDS_OUT)/sine$*
+	rm -rf $(RECORDS_OUT)/sine$*_$(SINE_CORNER)
+	$(PYTHON) -m mahix.records stamp $(RECORDS_OUT)/sine$*_$(SINE_CORNER)
 	status=0; \
-	$(SIGNOFF) sim $(RECORDS) adc_sine$* --corner tt -j $(SINE_J) \
-	    --out $(RECORDS_OUT)/sine$*/sim || status=1; \
-	$(PYTHON) -m mahix.records sine $(RECORDS_OUT)/sine$* $(RECORDS_DOC) --osr $* \
-	    $(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) || status=1; \
-	sed -n '/begin generated sine$*/,/end generated sine$*/p' $(RECORDS_DOC); \
+	$(SIGNOFF) sim $(RECORDS) adc_sine$* --corner $(SINE_CORNER) -j $(SINE_J) \
+	    --out $(RECORDS_OUT)/sine$*_$(SINE_CORNER)/sim || status=1; \
+	$(PYTHON) -m mahix.records sine $(RECORDS_OUT)/sine$*_$(SINE_CORNER) $(RECORDS_DOC) --osr $* \
+	    --corner $(SINE_CORNER) $(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) || status=1; \
+	sed -n '/begin generated sine$*_$(SINE_CORNER) /,/end generated sine$*_$(SINE_CORNER) /p' $(RECORDS_DOC); \
 	exit $$status
 
 # ------------------------------------------------------------------------------
