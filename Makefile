@@ -88,11 +88,12 @@ crossings: build
 # writes the table, and then fails. The files that the runs read are stamped
 # first, because a circuit edited during a run of several hours would leave the
 # runs on different circuits.
-RECORDS       := benches/mahix_records.toml
-RECORDS_OUT   ?= build/records
-RECORDS_DOC   ?= doc/records.rst
-RECORDS_J     ?= 4
-RECORDS_MODEL ?=
+RECORDS              := benches/mahix_records.toml
+RECORDS_OUT          ?= build/records
+RECORDS_DOC          ?= doc/records.rst
+RECORDS_J            ?= 4
+RECORDS_MODEL        ?=
+RECORDS_MODEL_SOURCE ?=
 
 .PHONY: records-osr128 records-offset-gain records-sine128 records-sine32
 
@@ -133,7 +134,8 @@ records-sine128 records-sine32: records-sine%: build
 	$(SIGNOFF) sim $(RECORDS) adc_sine$* --corner $(SINE_CORNER) -j $(SINE_J) \
 	    --out $(RECORDS_OUT)/sine$*_$(SINE_CORNER)/sim || status=1; \
 	$(PYTHON) -m mahix.records sine $(RECORDS_OUT)/sine$*_$(SINE_CORNER) $(RECORDS_DOC) --osr $* \
-	    --corner $(SINE_CORNER) $(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) || status=1; \
+	    --corner $(SINE_CORNER) $(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) \
+	    $(if $(RECORDS_MODEL_SOURCE),--model-source "$(RECORDS_MODEL_SOURCE)") || status=1; \
 	sed -n '/begin generated sine$*_$(SINE_CORNER) /,/end generated sine$*_$(SINE_CORNER) /p' $(RECORDS_DOC); \
 	exit $$status
 
