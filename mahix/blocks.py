@@ -254,11 +254,21 @@ def fit(columns, target, names):
     return dict(zip(names, coefficients.tolist())), float(np.sqrt(np.mean(left ** 2)))
 
 
-def fit_path(rows, feedback=None):
+def held_compression(get, returned, b3, b3_path):
+    """Integrator relation of the path record with b3 given by the sampling bench."""
+    earlier, later = slice(None, -1), slice(1, None)
+    x = get["x_int"][earlier]
+    integrator, rms = fit([get["vi"][earlier], x - returned[earlier], np.ones(len(x))],
+                          get["vi"][later] - b3 * x ** 3, ["a", "b", "c0"])
+    return {**integrator, "b3": float(b3), "b3_path": b3_path}, rms
+
+
+def fit_path(rows, feedback=None, b3=None):
     """Stage coefficients of the loop from one record of the signal path.
 
     feedback gives the integrator's own level for each code, as the drawn unit
-    sizes set it, in place of the ideal level of the row.
+    sizes set it, in place of the ideal level of the row. A given b3 is held,
+    and the record's own reading of it is kept as b3_path.
     """
     if len(rows) < PATH_MIN_CYCLES:
         raise BlockError(f"{len(rows)} cycles are too few to fit the path")
@@ -274,6 +284,8 @@ def fit_path(rows, feedback=None):
         [get["vi"][earlier], get["x_int"][earlier] - returned[earlier], ones,
          get["x_int"][earlier] ** 3],
         get["vi"][later], ["a", "b", "c0", "b3"])
+    if b3 is not None:
+        integrator, integrator_rms = held_compression(get, returned, b3, integrator["b3"])
     step = get["vi"][later] - get["vi"][earlier]
     shortfall, shortfall_rms = fit([-step], get["vi_seen"][later] - get["vi"][later], ["s"])
     # The adder settles in series with the integrator, so Va at the opening
@@ -292,3 +304,143 @@ def fit_path(rows, feedback=None):
                     "adder": adder_rms, "adder_no_step": adder_no_step_rms,
                     "quantizer": quantizer_rms},
             "cycles": len(rows)}
+
+
+# ------------------------------------------------------------------------------
+# Input sampling, nominal devices
+# ------------------------------------------------------------------------------
+# The integrator alone on one DC input a cycle (benches/model_sampling.sp).
+# Input j is sampled in the ph1 of cycle j + 1 and integrated in the ph2 of
+# cycle j + 2, with the code chosen for it. The inputs span the full scale,
+# alternately from either end, so that x^3 does not follow the time since reset
+# and every code used meets inputs on both sides of its level.
+
+SAMPLING_RANGE = 0.45
+SAMPLING_COUNT = 16
+SAMPLING_WARMUP = 1
+SAMPLING_COLUMNS = ("v(p1)", "v(vinp)", "v(vinn)", "v(outp)", "v(outn)")
+SAMPLING_MIN_CYCLES = 8
+SAMPLING_READ_LIMIT = 5e-3
+
+
+def sampling_inputs(count=SAMPLING_COUNT, span=SAMPLING_RANGE, warmup=SAMPLING_WARMUP):
+    ramp = np.linspace(-span, span, count)
+    order = [index for pair in zip(range(count // 2), range(count - 1, count // 2 - 1, -1))
+             for index in pair]
+    if count % 2:
+        order.append(count // 2)
+    return np.concatenate((np.zeros(warmup), ramp[order]))
+
+
+def sampling_codes(inputs, feedback, b=7 / 8):
+    """Feedback codes that hold an ideal integrator within one level step."""
+    feedback = np.asarray(feedback, dtype=float)
+    vi = 0.0
+    codes = []
+    for x in inputs:
+        code = int(np.argmin(np.abs(x + vi / b - feedback)))
+        vi += b * (x - feedback[code])
+        codes.append(code)
+    return codes
+
+
+def pulses(name, node, times, low, high, edge=1e-9):
+    """PWL source that is high over each (start, end) of times."""
+    points = [(0.0, low)]
+    for start, end in times:
+        points += [(start, low), (start + edge, high), (end, high), (end + edge, low)]
+    words = [f"{time:.6e} {value}" for time, value in points]
+    lines = [f"{name} {node} 0 PWL("]
+    for index in range(0, len(words), 4):
+        lines.append("+ " + " ".join(words[index:index + 4]))
+    lines.append("+ )")
+    return lines
+
+
+def sampling_stimulus(inputs, codes, tick=TICK, edge=1e-9):
+    """Include file of benches/model_sampling.sp: input, DAC lines and stop time."""
+    cycle = 8 * tick
+    points = [(0.0, inputs[0])]
+    for index, x in enumerate(inputs[1:], start=1):
+        start = (1 + index) * cycle + tick
+        points += [(start, inputs[index - 1]), (start + edge, x)]
+    words = [f"{time:.6e} {value:.6f}" for time, value in points]
+    lines = ["VX x 0 PWL("] + ["+ " + " ".join(words[index:index + 4])
+                              for index in range(0, len(words), 4)] + ["+ )"]
+    for side, active in (("p", lambda unit, code: unit < code), ("n", lambda unit, code: unit >= code)):
+        for unit in range(UNITS):
+            times = [((2 + index) * cycle + 0.5 * tick, (2 + index) * cycle + 4.0 * tick)
+                     for index, code in enumerate(codes) if active(unit, code)]
+            lines += pulses(f"VDAC{side.upper()}{unit}", f"dac{side}{unit}", times, "0", "{vdd}", edge)
+    # half a tick past the last fall of P1, which ends the last integration
+    lines.append(f".csparam t_stop = {(len(inputs) + 2) * cycle + 0.5 * tick:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def sampling_cycles(path, inputs, warmup=SAMPLING_WARMUP):
+    """Source input, Vi before and Vi after its integration, one row for each input."""
+    from mahix.waveforms import crossings
+
+    try:
+        waves = read_waveforms(path, SAMPLING_COLUMNS)
+    except WaveformError as error:
+        raise BlockError(str(error)) from None
+    high = float(np.max(waves["v(p1)"]))
+    if high <= 0:
+        raise BlockError(f"{path}: P1 never rises")
+    # P1 falls at tick 8.0 of every cycle, so edge n ends cycle n
+    edges = crossings(waves["time"], waves["v(p1)"], high / 2, rising=False)
+    if len(edges) < len(inputs) + 2:
+        raise BlockError(f"{path}: {len(edges)} P1 falls, expected {len(inputs) + 2}")
+
+    def diff(positive, negative, time, window=0.1 * TICK):
+        return average(waves, positive, time, window) - average(waves, negative, time, window)
+
+    # The input nodes ring from one time point to the next after each switching
+    # kick, by up to 0.5 mV at the trapezoidal default, which the sampled charge
+    # does not follow. The fit therefore takes the source value, as the model
+    # does, and the reading only checks that the deck applied it.
+    rows = []
+    for index in range(warmup, len(inputs)):
+        sampled, integrated = edges[index + 1], edges[index + 2]
+        read = diff("v(vinp)", "v(vinn)", sampled + READ_X_INTEGRATOR * TICK, INSTANT)
+        if abs(read - inputs[index]) > SAMPLING_READ_LIMIT:
+            raise BlockError(f"{path}: input {index} reads {read * 1e3:+.3f} mV, "
+                             f"the stimulus gives {inputs[index] * 1e3:+.3f} mV")
+        rows.append({
+            "x": float(inputs[index]),
+            "vi_before": diff("v(outp)", "v(outn)", sampled + READ_VI_END * TICK),
+            "vi": diff("v(outp)", "v(outn)", integrated + READ_VI_END * TICK),
+        })
+    return rows
+
+
+def fit_sampling(rows, codes, drawn):
+    """Integrator relation with its x^3 term over the DC inputs.
+
+    Each code used gets its own feedback level, because the reference sampling
+    does not have the gain of the input sampling at every corner, and a level
+    held at its drawn value would be read as compression. codes gives the code
+    that each row's input was integrated with, and drawn the drawn level of
+    every code.
+    """
+    if len(rows) < SAMPLING_MIN_CYCLES:
+        raise BlockError(f"{len(rows)} sampled inputs are too few to fit the compression")
+    get = {key: np.array([row[key] for row in rows]) for key in rows[0]}
+    codes = np.asarray(codes, dtype=int)
+    if codes.shape != get["x"].shape:
+        raise BlockError(f"{len(codes)} codes for {len(rows)} inputs")
+    used = sorted(set(codes.tolist()))
+    names = ["a", "b"] + [f"level_{code}" for code in used] + ["b3"]
+    columns = ([get["vi_before"], get["x"]] + [(codes == code).astype(float) for code in used]
+               + [get["x"] ** 3])
+    coefficients, rms = fit(columns, get["vi"], names)
+    levels = {code: -coefficients[f"level_{code}"] / coefficients["b"] for code in used}
+    reference = np.array([drawn[code] for code in used])
+    measured = np.array([levels[code] for code in used])
+    centred = reference - reference.mean()
+    dac_gain = float(centred @ (measured - measured.mean()) / (centred @ centred))
+    return {"a": coefficients["a"], "b": coefficients["b"], "b3": coefficients["b3"],
+            "levels": {str(code): float(value) for code, value in levels.items()},
+            "dac_gain": dac_gain, "rms": rms, "cycles": len(rows),
+            "span": float(np.max(np.abs(get["x"])))}

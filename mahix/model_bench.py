@@ -4,14 +4,15 @@
 """Command bench `model`. At its corner it simulates, through the sign-off
 header and netlist:
 
+    benches/model_sampling.sp    integrator on DC inputs, nominal devices: input compression b3
     benches/model_path.sp        signal path, nominal devices: the loop coefficients
     benches/model_caps.sp        DAC and SAR unit capacitors, mismatch on, 20 draws
     benches/model_comparator.sp  comparator offsets, mismatch on, 20 draws
     benches/model_noise.sp       OTA output noise in the ph2 networks
 
 and prints the model's SNDR figures. With SIGNOFF_VIN_FS set it runs only the
-path and benches/adc_dc.sp, two ngspice runs at once, and prints the agreement
-of the model with that transistor conversion.
+sampling and path decks beside benches/adc_dc.sp, two ngspice runs at once,
+and prints the agreement of the model with that transistor conversion.
 """
 
 import os
@@ -126,13 +127,34 @@ def drawn_weights(units):
     return (areas / areas.sum()).tolist()
 
 
-def path_parameters(folder, header, netlist, drawn):
+def path_parameters(folder, header, netlist, drawn, b3=None):
     run_deck(folder, "model_path", deck_body("model_path.sp"), header, netlist,
              record="model_path.txt")
     rows = blocks.path_cycles(folder / "model_path.txt")
     # the path runs with nominal devices, so its DAC returns the drawn levels
     feedback = dac_levels([drawn], VREF)[0]
-    return blocks.fit_path(rows, feedback)
+    return blocks.fit_path(rows, feedback, b3)
+
+
+def sampling_compression(folder, header, netlist, drawn):
+    """Input compression b3 from the integrator alone on DC inputs, nominal devices."""
+    feedback = dac_levels([drawn], VREF)[0]
+    inputs = blocks.sampling_inputs()
+    codes = blocks.sampling_codes(inputs, feedback)
+    (folder / "model_sampling_stimulus.sp").write_text(blocks.sampling_stimulus(inputs, codes))
+    run_deck(folder, "model_sampling", deck_body("model_sampling.sp"), header, netlist,
+             record="model_sampling.txt")
+    rows = blocks.sampling_cycles(folder / "model_sampling.txt", inputs)
+    return blocks.fit_sampling(rows, codes[blocks.SAMPLING_WARMUP:], feedback)
+
+
+def report_compression(compression, path):
+    print(f"input sampling b3 {compression['b3']:+.4e} over {compression['cycles']} inputs to "
+          f"{compression['span'] * 1e3:.0f} mV, fit rms {compression['rms'] * 1e6:.2f} uV")
+    # not carried by the model: a feedback gain apart from the input gain moves the
+    # converter's gain only
+    print(f"input sampling feedback gain against input gain {compression['dac_gain'] - 1:+.3e}")
+    print(f"path record b3 {path['b3_path']:+.4e}, held at the sampling value")
 
 
 def unit_draws(folder, header, units):
@@ -297,10 +319,13 @@ def main():
         # The conversion does not depend on the path, so the two decks run at once.
         if vin_fs is not None:
             conversion = start_conversion(folder, header, netlist, vin_fs)
-        path = path_parameters(folder, header, netlist, drawn)
+        compression = sampling_compression(folder, header, netlist, drawn)
+        path = path_parameters(folder, header, netlist, drawn, compression["b3"])
         if vin_fs is not None:
             parameters = assemble(path, temperature, corner, drawn=drawn)
+            parameters.notes["input_sampling"] = compression
             parameters.save(folder / PARAMETERS)
+            report_compression(compression, path)
             report_parameters(parameters)
             agreement(folder, conversion, parameters, vin_fs)
             return 0
@@ -308,7 +333,9 @@ def main():
         offsets = comparator_draws(folder, header, netlist)
         noise = ota_noise(folder, header, netlist)
         parameters = assemble(path, temperature, corner, draws, offsets, noise)
+        parameters.notes["input_sampling"] = compression
         parameters.save(folder / PARAMETERS)
+        report_compression(compression, path)
         report_parameters(parameters)
         sndr_figures(parameters, drawn)
     except (BenchError, blocks.BlockError, ParameterError, WaveformError, ValueError) as error:

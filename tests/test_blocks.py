@@ -179,3 +179,145 @@ def test_path_fit_takes_the_drawn_feedback_levels():
             vi = TRUE["a"] * vi + TRUE["b"] * (previous["x_int"] - drawn[previous["code"]]) + TRUE["c0"]
         row["vi"] = row["vi_seen"] = vi
     assert blocks.fit_path(rows, drawn)["a"] == pytest.approx(TRUE["a"], abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Input sampling
+# ------------------------------------------------------------------------------
+
+LEVELS = np.array([(2 * code - 7) / 7 * 0.9 for code in range(8)])
+SAMPLING = {"a": 0.9993, "b": 0.874, "c0": 3e-4, "b3": -1.2e-3}
+
+
+def sampling_record(path, values=SAMPLING, inputs=None, noise=0.0, dac_gain=1.0):
+    """Waveforms of the sampling deck: P1 and the inputs on the deck's timing, Vi
+    stepping in each ph2 by the integrator relation."""
+    inputs = blocks.sampling_inputs() if inputs is None else inputs
+    codes = blocks.sampling_codes(inputs, LEVELS)
+    tick = blocks.TICK
+    cycle = 8 * tick
+    time = np.arange(0, (len(inputs) + 2) * cycle + 0.5 * tick, tick / 40)
+    cycles, phase = np.divmod(time, cycle)
+    cycles = cycles.astype(int)
+    p1 = np.where((phase > 4.5 * tick) & (phase < 8.0 * tick - 1e-12), 1.8, 0.0)
+    applied = np.clip(cycles - 1 - (phase < tick), 0, len(inputs) - 1)
+    x = np.asarray(inputs)[applied]
+    vi_end = [0.0, 0.0]
+    for index, (sample, code) in enumerate(zip(inputs, codes)):
+        vi_end.append(values["a"] * vi_end[-1] + values["b"] * (sample - dac_gain * LEVELS[code])
+                      + values["b3"] * sample ** 3 + values["c0"])
+    vi_end = np.array(vi_end)
+    # Vi of cycle n moves to vi_end[n] during its ph2, and holds it afterwards
+    vi = np.where(phase < 2 * tick, vi_end[np.maximum(cycles - 1, 0)], vi_end[np.minimum(cycles, len(vi_end) - 1)])
+    vi = vi + noise * np.random.default_rng(5).standard_normal(len(time))
+    columns = {"time": time, "v(p1)": p1, "v(vinp)": 0.9 + x / 2, "v(vinn)": 0.9 - x / 2,
+               "v(outp)": 0.9 + vi / 2, "v(outn)": 0.9 - vi / 2}
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+    return inputs, codes
+
+
+def fit_record(path, inputs, codes):
+    rows = blocks.sampling_cycles(path, inputs)
+    return blocks.fit_sampling(rows, codes[blocks.SAMPLING_WARMUP:], LEVELS)
+
+
+def test_sampling_inputs_span_the_full_scale_from_either_end():
+    inputs = blocks.sampling_inputs()
+    assert len(inputs) == blocks.SAMPLING_COUNT + blocks.SAMPLING_WARMUP
+    assert inputs[1:3] == pytest.approx([-0.45, 0.45])
+    assert sorted(inputs[1:]) == pytest.approx(np.linspace(-0.45, 0.45, blocks.SAMPLING_COUNT))
+
+
+def test_sampling_codes_hold_vi_within_a_step():
+    inputs = blocks.sampling_inputs()
+    vi = 0.0
+    for x, code in zip(inputs, blocks.sampling_codes(inputs, LEVELS)):
+        vi += 7 / 8 * (x - LEVELS[code])
+        assert abs(vi) <= 7 / 8 * 0.9 / 7 + 1e-12
+
+
+def test_sampling_stimulus_pulses_each_code_in_the_next_ph2():
+    text = blocks.sampling_stimulus([0.0, 0.3], [3, 6])
+    assert ".csparam t_stop" in text
+    cycle = 8 * blocks.TICK
+    # code 6 of the second input drives units 0 to 5 high from tick 0.5 of cycle 3
+    assert f"{3 * cycle + 0.5 * blocks.TICK:.6e} 0" in text.split("VDACP5")[1].split("VDACP6")[0]
+    assert f"{3 * cycle + 0.5 * blocks.TICK:.6e}" not in text.split("VDACP6")[1].split("VDACN0")[0]
+
+
+def test_sampling_fit_recovers_a_known_b3(tmp_path):
+    inputs, codes = sampling_record(tmp_path / "sampling.txt")
+    fitted = fit_record(tmp_path / "sampling.txt", inputs, codes)
+    for name in ("a", "b", "b3"):
+        assert fitted[name] == pytest.approx(SAMPLING[name], abs=2e-7), name
+    # c0 is carried by the levels
+    for code, level in fitted["levels"].items():
+        assert level == pytest.approx(LEVELS[int(code)] - SAMPLING["c0"] / SAMPLING["b"], abs=1e-6)
+    assert fitted["dac_gain"] == pytest.approx(1.0, abs=1e-6)
+    assert fitted["cycles"] == blocks.SAMPLING_COUNT
+    assert fitted["span"] == pytest.approx(0.45)
+
+
+def test_sampling_fit_keeps_a_feedback_gain_out_of_b3(tmp_path):
+    inputs, codes = sampling_record(tmp_path / "sampling.txt", dac_gain=1 + 5e-4)
+    fitted = fit_record(tmp_path / "sampling.txt", inputs, codes)
+    assert fitted["b3"] == pytest.approx(SAMPLING["b3"], abs=2e-7)
+    assert fitted["dac_gain"] == pytest.approx(1 + 5e-4, abs=1e-6)
+
+
+def test_sampling_fit_tells_the_sign_of_b3(tmp_path):
+    inputs, codes = sampling_record(tmp_path / "sampling.txt", dict(SAMPLING, b3=2.5e-3))
+    assert fit_record(tmp_path / "sampling.txt", inputs, codes)["b3"] == pytest.approx(2.5e-3, abs=2e-7)
+
+
+def test_sampling_record_missing_or_garbled_fails(tmp_path):
+    inputs = blocks.sampling_inputs()
+    with pytest.raises(blocks.BlockError):
+        blocks.sampling_cycles(tmp_path / "absent.txt", inputs)
+    path = tmp_path / "sampling.txt"
+    sampling_record(path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[3], "garbled")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.sampling_cycles(path, inputs)
+
+
+def test_sampling_record_cut_short_fails(tmp_path):
+    path = tmp_path / "sampling.txt"
+    inputs, _ = sampling_record(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(blocks.BlockError, match="P1 falls"):
+        blocks.sampling_cycles(path, inputs)
+
+
+def test_sampling_record_of_another_stimulus_fails(tmp_path):
+    path = tmp_path / "sampling.txt"
+    inputs, _ = sampling_record(path)
+    with pytest.raises(blocks.BlockError, match="stimulus"):
+        blocks.sampling_cycles(path, -inputs)
+
+
+def test_sampling_fit_needs_enough_inputs_and_codes():
+    rows = [{"x": 0.1 * index, "vi_before": 0.0, "vi": 0.0} for index in range(5)]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_sampling(rows, [3] * 5, LEVELS)
+    rows = [{"x": 0.05 * index, "vi_before": 0.01 * index, "vi": 0.0} for index in range(10)]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_sampling(rows, [3] * 9, LEVELS)
+    # one code for every input cannot tell its level from the gain
+    rows = [{"x": 0.05 * index, "vi_before": 0.0, "vi": 0.01 * index} for index in range(10)]
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_sampling(rows, list(range(8)) + [0, 1], LEVELS)
+
+
+def test_path_fit_holds_a_given_b3():
+    rows = synthetic_rows(TRUE)
+    held = blocks.fit_path(rows, b3=TRUE["b3"])
+    assert held["b3"] == TRUE["b3"]
+    assert held["b3_path"] == pytest.approx(TRUE["b3"], abs=1e-6)
+    assert held["b"] == pytest.approx(TRUE["b"], abs=1e-6)
+    moved = blocks.fit_path(rows, b3=0.0)
+    assert moved["b3"] == 0.0
+    assert moved["rms"]["integrator"] > 1e-6
