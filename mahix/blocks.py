@@ -254,21 +254,22 @@ def fit(columns, target, names):
     return dict(zip(names, coefficients.tolist())), float(np.sqrt(np.mean(left ** 2)))
 
 
-def held_compression(get, returned, b3, b3_path):
-    """Integrator relation of the path record with b3 given by the sampling bench."""
+def held_compression(get, returned, b3, b5, b3_path):
+    """Integrator relation of the path record with b3 and b5 given by the sampling bench."""
     earlier, later = slice(None, -1), slice(1, None)
     x = get["x_int"][earlier]
     integrator, rms = fit([get["vi"][earlier], x - returned[earlier], np.ones(len(x))],
-                          get["vi"][later] - b3 * x ** 3, ["a", "b", "c0"])
-    return {**integrator, "b3": float(b3), "b3_path": b3_path}, rms
+                          get["vi"][later] - b3 * x ** 3 - b5 * x ** 5, ["a", "b", "c0"])
+    return {**integrator, "b3": float(b3), "b5": float(b5), "b3_path": b3_path}, rms
 
 
-def fit_path(rows, feedback=None, b3=None):
+def fit_path(rows, feedback=None, b3=None, b5=0.0):
     """Stage coefficients of the loop from one record of the signal path.
 
     feedback gives the integrator's own level for each code, as the drawn unit
-    sizes set it, in place of the ideal level of the row. A given b3 is held,
-    and the record's own reading of it is kept as b3_path.
+    sizes set it, in place of the ideal level of the row. A given b3 is held
+    with b5, and the record's own reading of b3 is kept as b3_path. Without
+    one, b3 is fitted here and b5 is 0.
     """
     if len(rows) < PATH_MIN_CYCLES:
         raise BlockError(f"{len(rows)} cycles are too few to fit the path")
@@ -284,8 +285,9 @@ def fit_path(rows, feedback=None, b3=None):
         [get["vi"][earlier], get["x_int"][earlier] - returned[earlier], ones,
          get["x_int"][earlier] ** 3],
         get["vi"][later], ["a", "b", "c0", "b3"])
+    integrator["b5"] = 0.0
     if b3 is not None:
-        integrator, integrator_rms = held_compression(get, returned, b3, integrator["b3"])
+        integrator, integrator_rms = held_compression(get, returned, b3, b5, integrator["b3"])
     step = get["vi"][later] - get["vi"][earlier]
     shortfall, shortfall_rms = fit([-step], get["vi_seen"][later] - get["vi"][later], ["s"])
     # The adder settles in series with the integrator, so Va at the opening
@@ -416,7 +418,7 @@ def sampling_cycles(path, inputs, warmup=SAMPLING_WARMUP):
 
 
 def fit_sampling(rows, codes, drawn):
-    """Integrator relation with its x^3 term over the DC inputs.
+    """Integrator relation with its x^3 and x^5 terms over the DC inputs.
 
     Each code used gets its own feedback level, because the reference sampling
     does not have the gain of the input sampling at every corner, and a level
@@ -431,9 +433,9 @@ def fit_sampling(rows, codes, drawn):
     if codes.shape != get["x"].shape:
         raise BlockError(f"{len(codes)} codes for {len(rows)} inputs")
     used = sorted(set(codes.tolist()))
-    names = ["a", "b"] + [f"level_{code}" for code in used] + ["b3"]
+    names = ["a", "b"] + [f"level_{code}" for code in used] + ["b3", "b5"]
     columns = ([get["vi_before"], get["x"]] + [(codes == code).astype(float) for code in used]
-               + [get["x"] ** 3])
+               + [get["x"] ** 3, get["x"] ** 5])
     coefficients, rms = fit(columns, get["vi"], names)
     levels = {code: -coefficients[f"level_{code}"] / coefficients["b"] for code in used}
     reference = np.array([drawn[code] for code in used])
@@ -441,6 +443,6 @@ def fit_sampling(rows, codes, drawn):
     centred = reference - reference.mean()
     dac_gain = float(centred @ (measured - measured.mean()) / (centred @ centred))
     return {"a": coefficients["a"], "b": coefficients["b"], "b3": coefficients["b3"],
-            "levels": {str(code): float(value) for code, value in levels.items()},
+            "b5": coefficients["b5"], "levels": {str(code): float(value) for code, value in levels.items()},
             "dac_gain": dac_gain, "rms": rms, "cycles": len(rows),
             "span": float(np.max(np.abs(get["x"])))}

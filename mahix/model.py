@@ -5,7 +5,7 @@
 benches measure. For counted cycle n of a conversion (Vi = E = 0 before it):
 
     Vi[n] = a Vi[n-1] + b (x[n-1] - Di[n-1]) + b3 x[n-1]^3    integrator, leakage a,
-            + c0 + ni[n]                                     input compression b3
+            + b5 x[n-1]^5 + c0 + ni[n]                       input compression b3, b5
     Vs[n] = Vi[n] - s (Vi[n] - Vi[n-1])                        Vi at the top-plate opening
     Va[n] = h E[n-1] - g Vs[n] + q (Vi[n] - Vi[n-1])           adder, returns h = 1 - eps of E,
             + c1 + na[n]                                       lags the step of Vi by q
@@ -57,6 +57,7 @@ class Parameters:
     a: float = 1.0
     b: float = 7 / 8
     b3: float = 0.0
+    b5: float = 0.0
     c0: float = 0.0
     s: float = 0.0
     h: float = 1.0
@@ -80,7 +81,7 @@ class Parameters:
         return len(self.dac_weights)
 
     def check(self):
-        ranges = {"a": (0.9, 1.01), "b": (0.5, 1.2), "b3": (-0.05, 0.05), "s": (-0.2, 0.5),
+        ranges = {"a": (0.9, 1.01), "b": (0.5, 1.2), "b3": (-0.05, 0.05), "b5": (-0.5, 0.5), "s": (-0.2, 0.5),
                   "h": (0.8, 1.2), "g": (0.5, 1.5), "q": (-0.2, 0.2), "k": (0.8, 1.2),
                   "gamma": (0.5, 1.0)}
         for name, (low, high) in ranges.items():
@@ -175,7 +176,7 @@ def simulate(parameters, x, draws=None, ideal_dac=False, noise=True, seed=SEED):
                    + scale * p.noise_residue * generator.standard_normal(rows))
         previous = integrator
         integrator = (p.a * integrator + p.b * (sample - feedback[lanes, code])
-                      + p.b3 * sample ** 3 + p.c0
+                      + p.b3 * sample ** 3 + p.b5 * sample ** 5 + p.c0
                       + scale * p.noise_integrator * generator.standard_normal(rows))
         codes[:, n] = code
     return codes

@@ -4,7 +4,7 @@
 """Command bench `model`. At its corner it simulates, through the sign-off
 header and netlist:
 
-    benches/model_sampling.sp    integrator on DC inputs, nominal devices: input compression b3
+    benches/model_sampling.sp    integrator on DC inputs, nominal devices: input compression
     benches/model_path.sp        signal path, nominal devices: the loop coefficients
     benches/model_caps.sp        DAC and SAR unit capacitors, mismatch on, 20 draws
     benches/model_comparator.sp  comparator offsets, mismatch on, 20 draws
@@ -127,17 +127,17 @@ def drawn_weights(units):
     return (areas / areas.sum()).tolist()
 
 
-def path_parameters(folder, header, netlist, drawn, b3=None):
+def path_parameters(folder, header, netlist, drawn, held=None):
     run_deck(folder, "model_path", deck_body("model_path.sp"), header, netlist,
              record="model_path.txt")
     rows = blocks.path_cycles(folder / "model_path.txt")
     # the path runs with nominal devices, so its DAC returns the drawn levels
     feedback = dac_levels([drawn], VREF)[0]
-    return blocks.fit_path(rows, feedback, b3)
+    return blocks.fit_path(rows, feedback, **(held or {}))
 
 
 def sampling_compression(folder, header, netlist, drawn):
-    """Input compression b3 from the integrator alone on DC inputs, nominal devices."""
+    """Input compression b3 and b5 from the integrator alone on DC inputs, nominal devices."""
     feedback = dac_levels([drawn], VREF)[0]
     inputs = blocks.sampling_inputs()
     codes = blocks.sampling_codes(inputs, feedback)
@@ -149,12 +149,13 @@ def sampling_compression(folder, header, netlist, drawn):
 
 
 def report_compression(compression, path):
-    print(f"input sampling b3 {compression['b3']:+.4e} over {compression['cycles']} inputs to "
-          f"{compression['span'] * 1e3:.0f} mV, fit rms {compression['rms'] * 1e6:.2f} uV")
+    print(f"input sampling b3 {compression['b3']:+.4e}, b5 {compression['b5']:+.4e} over "
+          f"{compression['cycles']} inputs to {compression['span'] * 1e3:.0f} mV, "
+          f"fit rms {compression['rms'] * 1e6:.2f} uV")
     # not carried by the model: a feedback gain apart from the input gain moves the
     # converter's gain only
     print(f"input sampling feedback gain against input gain {compression['dac_gain'] - 1:+.3e}")
-    print(f"path record b3 {path['b3_path']:+.4e}, held at the sampling value")
+    print(f"path record b3 {path['b3_path']:+.4e}, held at the sampling values")
 
 
 def unit_draws(folder, header, units):
@@ -196,7 +197,8 @@ def assemble(path, temperature, corner, units=None, offsets=None, noise=None, dr
     """Model parameters from the block results; the drawn DAC where no draws are given."""
     parameters = Parameters(corner=corner, temperature=temperature,
                             **{key: path[key] for key in
-                               ("a", "b", "b3", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0")})
+                               ("a", "b", "b3", "b5", "c0", "s", "h", "g", "q", "c1", "k", "gamma",
+                                "e0")})
     if drawn is not None:
         parameters.dac_weights = [drawn]
     notes = {"fit_rms_v": path["rms"], "path_cycles": path["cycles"]}
@@ -244,7 +246,7 @@ def nominal(parameters, drawn=None):
 # ------------------------------------------------------------------------------
 
 def report_parameters(parameters):
-    for name in ("a", "b", "b3", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0"):
+    for name in ("a", "b", "b3", "b5", "c0", "s", "h", "g", "q", "c1", "k", "gamma", "e0"):
         print(f"parameter {name} {getattr(parameters, name):+.6f}")
     for name, value in parameters.notes.get("fit_rms_v", {}).items():
         print(f"fit rms {name} {value * 1e3:.4f} mV")
@@ -320,7 +322,8 @@ def main():
         if vin_fs is not None:
             conversion = start_conversion(folder, header, netlist, vin_fs)
         compression = sampling_compression(folder, header, netlist, drawn)
-        path = path_parameters(folder, header, netlist, drawn, compression["b3"])
+        path = path_parameters(folder, header, netlist, drawn,
+                               {name: compression[name] for name in ("b3", "b5")})
         if vin_fs is not None:
             parameters = assemble(path, temperature, corner, drawn=drawn)
             parameters.notes["input_sampling"] = compression

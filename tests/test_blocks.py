@@ -186,7 +186,7 @@ def test_path_fit_takes_the_drawn_feedback_levels():
 # ------------------------------------------------------------------------------
 
 LEVELS = np.array([(2 * code - 7) / 7 * 0.9 for code in range(8)])
-SAMPLING = {"a": 0.9993, "b": 0.874, "c0": 3e-4, "b3": -1.2e-3}
+SAMPLING = {"a": 0.9993, "b": 0.874, "c0": 3e-4, "b3": -4.5e-3, "b5": 1.2e-2}
 
 
 def sampling_record(path, values=SAMPLING, inputs=None, noise=0.0, dac_gain=1.0):
@@ -205,7 +205,7 @@ def sampling_record(path, values=SAMPLING, inputs=None, noise=0.0, dac_gain=1.0)
     vi_end = [0.0, 0.0]
     for index, (sample, code) in enumerate(zip(inputs, codes)):
         vi_end.append(values["a"] * vi_end[-1] + values["b"] * (sample - dac_gain * LEVELS[code])
-                      + values["b3"] * sample ** 3 + values["c0"])
+                      + values["b3"] * sample ** 3 + values["b5"] * sample ** 5 + values["c0"])
     vi_end = np.array(vi_end)
     # Vi of cycle n moves to vi_end[n] during its ph2, and holds it afterwards
     vi = np.where(phase < 2 * tick, vi_end[np.maximum(cycles - 1, 0)], vi_end[np.minimum(cycles, len(vi_end) - 1)])
@@ -248,8 +248,8 @@ def test_sampling_stimulus_pulses_each_code_in_the_next_ph2():
 def test_sampling_fit_recovers_a_known_b3(tmp_path):
     inputs, codes = sampling_record(tmp_path / "sampling.txt")
     fitted = fit_record(tmp_path / "sampling.txt", inputs, codes)
-    for name in ("a", "b", "b3"):
-        assert fitted[name] == pytest.approx(SAMPLING[name], abs=2e-7), name
+    for name in ("a", "b", "b3", "b5"):
+        assert fitted[name] == pytest.approx(SAMPLING[name], abs=2e-6), name
     # c0 is carried by the levels
     for code, level in fitted["levels"].items():
         assert level == pytest.approx(LEVELS[int(code)] - SAMPLING["c0"] / SAMPLING["b"], abs=1e-6)
@@ -261,13 +261,16 @@ def test_sampling_fit_recovers_a_known_b3(tmp_path):
 def test_sampling_fit_keeps_a_feedback_gain_out_of_b3(tmp_path):
     inputs, codes = sampling_record(tmp_path / "sampling.txt", dac_gain=1 + 5e-4)
     fitted = fit_record(tmp_path / "sampling.txt", inputs, codes)
-    assert fitted["b3"] == pytest.approx(SAMPLING["b3"], abs=2e-7)
+    assert fitted["b3"] == pytest.approx(SAMPLING["b3"], abs=2e-6)
+    assert fitted["b5"] == pytest.approx(SAMPLING["b5"], abs=2e-6)
     assert fitted["dac_gain"] == pytest.approx(1 + 5e-4, abs=1e-6)
 
 
-def test_sampling_fit_tells_the_sign_of_b3(tmp_path):
-    inputs, codes = sampling_record(tmp_path / "sampling.txt", dict(SAMPLING, b3=2.5e-3))
-    assert fit_record(tmp_path / "sampling.txt", inputs, codes)["b3"] == pytest.approx(2.5e-3, abs=2e-7)
+def test_sampling_fit_tells_the_sign_of_b3_without_b5(tmp_path):
+    inputs, codes = sampling_record(tmp_path / "sampling.txt", dict(SAMPLING, b3=2.5e-3, b5=0.0))
+    fitted = fit_record(tmp_path / "sampling.txt", inputs, codes)
+    assert fitted["b3"] == pytest.approx(2.5e-3, abs=2e-6)
+    assert fitted["b5"] == pytest.approx(0.0, abs=2e-6)
 
 
 def test_sampling_record_missing_or_garbled_fails(tmp_path):
@@ -315,9 +318,27 @@ def test_sampling_fit_needs_enough_inputs_and_codes():
 def test_path_fit_holds_a_given_b3():
     rows = synthetic_rows(TRUE)
     held = blocks.fit_path(rows, b3=TRUE["b3"])
-    assert held["b3"] == TRUE["b3"]
+    assert held["b3"] == TRUE["b3"] and held["b5"] == 0.0
     assert held["b3_path"] == pytest.approx(TRUE["b3"], abs=1e-6)
     assert held["b"] == pytest.approx(TRUE["b"], abs=1e-6)
     moved = blocks.fit_path(rows, b3=0.0)
     assert moved["b3"] == 0.0
     assert moved["rms"]["integrator"] > 1e-6
+    assert blocks.fit_path(rows)["b5"] == 0.0
+
+
+def test_path_fit_holds_a_given_b5():
+    values = dict(TRUE, b3=-4.5e-3)
+    rows = synthetic_rows(values)
+    vi = 0.0
+    for index, row in enumerate(rows):
+        if index > 0:
+            previous = rows[index - 1]
+            x = previous["x_int"]
+            vi = (values["a"] * vi + values["b"] * (x - previous["level"]) + values["b3"] * x ** 3
+                  + 1.2e-2 * x ** 5 + values["c0"])
+        row["vi"] = vi
+    held = blocks.fit_path(rows, b3=-4.5e-3, b5=1.2e-2)
+    assert held["b5"] == 1.2e-2
+    assert held["b"] == pytest.approx(values["b"], abs=1e-6)
+    assert held["rms"]["integrator"] < 1e-9

@@ -93,6 +93,13 @@ def test_input_compression_moves_dc_value_with_its_sign(b3):
     assert moved * b3 > 0 and abs(moved) > 5 * bound(128)
 
 
+@pytest.mark.parametrize("b5", [-1e-2, 1e-2])
+def test_fifth_order_term_moves_dc_value_with_its_sign(b5):
+    moved = convert_dc(0.44, 128, Parameters(b5=b5)) - convert_dc(0.44, 128, Parameters())
+    assert moved == pytest.approx(b5 / (7 / 8) * 0.44 ** 5, abs=2 * bound(128))
+    assert moved * b5 > 0
+
+
 # ------------------------------------------------------------------------------
 # Noise and leakage
 # ------------------------------------------------------------------------------
