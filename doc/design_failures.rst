@@ -428,5 +428,76 @@ and the OSR 128 DC record's residuals of up to 40 uV about its line have the sam
 A quarter-size top-plate switch and a four-times-wider input switch each moved the fitted
 b3, which points at the charge that the top-plate switch leaves through the input
 switch's signal-dependent resistance, but that mechanism has not been confirmed. The
-circuit is unchanged. The path fit now carries b3 from the model bench's own path record
-(-1.0e-3 at tt, from 16 cycles), and the model takes it, so its SNDR includes the term.
+circuit is unchanged. The path fit then carried b3 from the model bench's own path record
+(-1.0e-3 at tt, from 16 cycles). The model now takes b3 and b5 from the integrator alone
+(notes 10.2 to 10.4).
+
+The notes below come from scratch copies of ``benches/model_sampling.sp`` run through
+the model bench's own functions with the header, netlist and start-up file of a
+``signoff sim`` run of the model bench, from the path records of such runs, all with
+nominal devices and the fast ngspice build, and from the OSR 128 sine records of
+``doc/records.rst``, section 4.
+
+10.2 Input read behind the source resistors
+-------------------------------------------
+The first fit of the sampling bench took the input as read across VINP and VINN at the
+sampling instant, as the path fit does. After each switching kick these nodes ring from one
+time point to the next (a trapezoidal-rule artefact), and the reading at tick 7.5 was up to
+0.25 mV away from the source, which the sampled charge does not follow. At tt and the
+default tolerance the fit gave b3 = +0.02e-3 with a residual of 117 uV rms, against
+-1.27e-3 and 13 uV with the value of the source. The bench now fits against the source,
+which is also what the model converts. The path fit still reads the nodes, and its tt
+record gave -0.88e-3 read and -1.18e-3 against the ramp's source value.
+
+10.3 Feedback levels held at their drawn values
+-----------------------------------------------
+With the feedback DAC held at its drawn levels, as in the path fit, the sampling bench
+read b3 = -2.6e-3 to -3.5e-3 at ff_cold with a residual of 30 to 36 uV, and the path fit
+read -4.2e-3 there, which set the model's ff_cold SNDR. The residuals followed the code:
+at ff_cold the feedback levels are about 4.7e-4 larger than the input gain makes them,
+about 120 uV for each level step, and a single gain for both reads that difference as
+compression. With a level fitted for each code, the same record gives b3 = -0.16e-3 and
+1.6 uV. The ff_cold sine record shows a third harmonic of -91.7 dBc, which b3 = -4.2e-3
+puts at -74.2 dBc in the model. A feedback gain apart from the input gain only moves the
+converter's gain, so the model does not carry it, and the bench prints it.
+
+10.4 Compression as a cube alone
+--------------------------------
+With a level for each code and b3 alone, the sampling bench left 7.8 uV rms at tt, and b3
+depended on the inputs: -1.05e-3 on 16 inputs alternately from either end of the range,
+-1.59e-3 on 8 inputs held for six cycles each under the codes of the second-order loop.
+With b3 = -1.05e-3 the model gave -86.2 dBc at tt against -80.3 dBc on transistors. A
+term in x^5 took the residual to 2.9 and 2.5 uV on the two input sets, where each of the
+terms in Vi^2, Vi^3, x^2, x Vi, (x - D)^2, (x - D)^3, (x - D)|x - D| and x (x - D), tried
+in its place, left 7.1 uV or more. The model now carries b5 x^5 beside b3 x^3. The third
+harmonic that the two terms give a -1 dBFS sine, (b3 A^3/4 + 5 b5 A^5/16) / (b A), is
+listed below against the deck's relative tolerance, with the residual of the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - tt (dBc)
+     - tt residual (uV)
+     - ff_cold (dBc)
+     - ff_cold residual (uV)
+   * - 1e-3
+     - -80.5
+     - 4.3
+     - -92.6
+     - 4.3
+   * - 1e-4
+     - -80.2
+     - 2.9
+     - -114.7
+     - 1.4
+   * - 1e-5
+     - -80.0
+     - 3.0
+     - -117.4
+     - 0.4
+
+The deck runs at 1e-4, because the default leaves an ff_cold harmonic near the record's own
+that comes from the tolerance. A swing of +-0.6 V was not kept: with drawn levels and b3
+alone, b3 fell from -1.38e-3 at +-0.45 V to -1.02e-3 and the residual rose from 10 to
+21 uV, so the wider swing fits a shape that the converter never meets.

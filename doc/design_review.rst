@@ -260,10 +260,12 @@ run that covers each finding now, with its figures in ``README.md`` and
        79.7 dB and a third harmonic of -80.3 dBc, where the noise-free model gave 89.8 dB
        and -100.2 dBc.
      - A sine record outside CI, and the source carried in the model.
-     - ``make records-sine128`` and ``make records-sine32`` (``doc/records.rst``
-       section 4). The integrator's input compression b3 x^3 is fitted from the path
-       record and carried by the model. ``tests/test_model.py`` holds the third
-       harmonic that b3 gives. Failure note 10.1.
+     - ``make records-sine128`` at tt and ff_cold and ``make records-sine32``
+       (``doc/records.rst`` section 4). The integrator's input compression
+       b3 x^3 + b5 x^5 is fitted from the integrator alone on DC inputs
+       (``benches/model_sampling.sp``) and carried by the model, which gives the
+       records' third harmonic within 0.7 dB at both corners. ``tests/test_model.py``
+       holds the output terms that b3 and b5 give. Failure notes 10.1 to 10.4.
    * - F1
      - serious
      - Inverters added ahead of the NOR latch are both high in reset, so the NOR latch

@@ -151,3 +151,44 @@ def test_record_with_a_misprinted_value_fails(tmp_path):
     ideal_record(tmp_path, misprint=3)
     with pytest.raises(records.RecordsError, match="place 3"):
         records.sine_conversions(tmp_path, 32)
+
+
+# ------------------------------------------------------------------------------
+# Records at a corner
+# ------------------------------------------------------------------------------
+
+def corner_document(path, record):
+    path.write_text(f"Head\n\n.. begin generated {record} table\n.. end generated {record} table\n\nTail\n")
+
+
+def test_record_at_a_corner_writes_its_own_table(tmp_path):
+    ideal_record(tmp_path)
+    (tmp_path / records.STAMP).write_text("0" * 64 + "\n2026-12-21\n")
+    document = tmp_path / "records.rst"
+    corner_document(document, "sine32_ff_cold")
+    records.sine_record(tmp_path, document, 32, corner="ff_cold", source="commit abc1234")
+    text = document.read_text()
+    assert "ff_cold, 1.9 V, 0 C" in text and "from commit abc1234" in text
+    assert text.startswith("Head") and text.rstrip().endswith("Tail")
+    assert (tmp_path / "sine32_ff_cold.csv").is_file()
+    with pytest.raises(records.RecordsError):
+        records.sine_record(tmp_path, document, 32, corner="tt", source="commit abc1234")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(records.RecordsError, match="no corner"):
+        records.corner_conditions("ss_hot")
+
+
+def test_model_column_takes_ideal_levels_of_its_corner(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    Parameters(corner="ff_cold", b3=-1e-3, dac_weights=[[0.145] + [0.855 / 6] * 6] * 2,
+               sar_weights=[[4 / 7, 2 / 7, 1 / 7]] * 2, offsets=[4e-3, -2e-3]).save(path)
+    nominal = records.nominal_parameters(path, "ff_cold")
+    assert nominal.b3 == -1e-3
+    assert nominal.dac_weights == [[1 / 7] * 7] and nominal.offsets == [0.0]
+    with pytest.raises(records.RecordsError, match="corner ff_cold"):
+        records.nominal_parameters(path, "tt")
+    path.write_text("{garbled")
+    with pytest.raises(records.RecordsError):
+        records.nominal_parameters(path, "ff_cold")

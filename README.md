@@ -162,12 +162,14 @@ ff_cold.
 
 The behavioural model (`mahix/model.py`) runs the loop of the plan's relations with one term
 for each measured effect: integrator leakage and gain, the compression of the input
-sampling (b3 x³), Vi still moving at the top-plate opening, the adder's residue return,
+sampling (b3 x³ + b5 x⁵), Vi still moving at the top-plate opening, the adder's residue return,
 gain and lag of the Vi step (q), the quantizer attenuation gamma, the
 feedback-DAC and SAR unit weights of 20 mismatch draws, comparator offsets, and kT/C and OTA
 noise. Its command bench `model` (`mahix/model_bench.py`) simulates the blocks at each
-corner through the sign-off header and netlist: the whole converter on a ramp for the loop
-terms (`benches/model_path.sp`), one kit MIM device for each unit capacitor of the netlist
+corner through the sign-off header and netlist: the integrator alone on 16 DC inputs for
+the compression of the input sampling, b3 x³ + b5 x⁵ (`benches/model_sampling.sp`), the
+whole converter on a ramp for the other loop terms (`benches/model_path.sp`), one kit MIM
+device for each unit capacitor of the netlist
 with mismatch on (`benches/model_caps.sp`), 20 comparators with mismatch on
 (`benches/model_comparator.sp`) and `.noise` of each OTA in its ph2 network
 (`benches/model_noise.sp`). ngspice has no periodic noise analysis, so the OTA noise is an
