@@ -316,6 +316,12 @@ Two path records from the same deck can differ slightly from the operating point
 by up to 3e-4 between runs. Two runs of the `adc_dc` deck (the bench and the model's own
 conversion, both at the default) gave equal records.
 
+The sampling deck of the model bench (`benches/model_sampling.sp`, the integrator alone,
+19 cycles at `reltol=1e-4`) took 17.4 CPU seconds at tt and 18.3 at ff_cold with the stock
+build, including the fit, run one at a time with the header, netlist and start-up file of
+a `signoff sim` run of the model bench of commit 9ab5c89 (load average about 3). It runs
+in every model run, at the corners and with `vin_fs`.
+
 `signoff run` starts the runs of the rows in the included `*.limits.toml` files first, in
 the order of the include list and of the rows in each, then those of the other rows, each
 row with its corners in the order of `[[corner]]` and its `at` values as listed. A run
