@@ -84,10 +84,10 @@ crossings: build
 # ------------------------------------------------------------------------------
 # Long records outside CI
 # ------------------------------------------------------------------------------
-# Each record is one signoff sim at tt on its own configuration. A miss still
-# writes the table, and then fails. The files that the runs read are stamped
-# first, because a circuit edited during a run of several hours would leave the
-# runs on different circuits.
+# Each record is one signoff sim at one corner on its own configuration. A miss
+# still writes the table, and then fails. The files that the runs read are
+# stamped first, because a circuit edited during a run of several hours would
+# leave the runs on different circuits.
 RECORDS              := benches/mahix_records.toml
 RECORDS_OUT          ?= build/records
 RECORDS_DOC          ?= doc/records.rst
