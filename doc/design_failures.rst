@@ -501,3 +501,18 @@ The deck runs at 1e-4, because the default leaves an ff_cold harmonic near the r
 that comes from the tolerance. A swing of +-0.6 V was not kept: with drawn levels and b3
 alone, b3 fell from -1.38e-3 at +-0.45 V to -1.02e-3 and the residual rose from 10 to
 21 uV, so the wider swing fits a shape that the converter never meets.
+
+10.5 Feedback gain in the path fit
+----------------------------------
+The path fit holds the sampling bench's b3 and b5 but keeps the feedback DAC at its drawn
+levels. Scaled instead by the feedback gain that the sampling bench prints (-2.0e-4 at tt,
++4.7e-4 at ff_cold), with the model's DAC scaled alike, the integrator residual of the path
+fit fell from 61 to 30 uV at tt and from 97 to 12 uV at ff_cold, and a at ff_cold fell from
+1.00026 to 0.99984. The model's third harmonic on the records moved from -79.8 to -80.7
+dBc at tt and from -91.1 to -105.0 dBc at ff_cold, against -80.3 and -91.7 dBc on
+transistors, and the amplitude at ff_cold came to 0.1 mV from the transistors' in place
+of 0.3 mV. The model stays with the drawn levels, which meets the records at both corners,
+but its ff_cold harmonic is within the resolution of the record only (``doc/records.rst``,
+section 4.3), and a at ff_cold above 1 shows that the path fit takes up the feedback gain
+in a and b. The runs of commit 9ab5c89 at tt and ff_cold gave these figures, refitted from
+their own records.
