@@ -162,12 +162,14 @@ ff_cold.
 
 The behavioural model (`mahix/model.py`) runs the loop of the plan's relations with one term
 for each measured effect: integrator leakage and gain, the compression of the input
-sampling (b3 x³), Vi still moving at the top-plate opening, the adder's residue return,
+sampling (b3 x³ + b5 x⁵), Vi still moving at the top-plate opening, the adder's residue return,
 gain and lag of the Vi step (q), the quantizer attenuation gamma, the
 feedback-DAC and SAR unit weights of 20 mismatch draws, comparator offsets, and kT/C and OTA
 noise. Its command bench `model` (`mahix/model_bench.py`) simulates the blocks at each
-corner through the sign-off header and netlist: the whole converter on a ramp for the loop
-terms (`benches/model_path.sp`), one kit MIM device for each unit capacitor of the netlist
+corner through the sign-off header and netlist: the integrator alone on 16 DC inputs for
+the compression of the input sampling, b3 x³ + b5 x⁵ (`benches/model_sampling.sp`), the
+whole converter on a ramp for the other loop terms (`benches/model_path.sp`), one kit MIM
+device for each unit capacitor of the netlist
 with mismatch on (`benches/model_caps.sp`), 20 comparators with mismatch on
 (`benches/model_comparator.sp`) and `.noise` of each OTA in its ph2 network
 (`benches/model_noise.sp`). ngspice has no periodic noise analysis, so the OTA noise is an
@@ -313,6 +315,12 @@ Two path records from the same deck can differ slightly from the operating point
 (1.6 mV on the integrator outputs at t = 0), so the quantizer and adder parameters differ
 by up to 3e-4 between runs. Two runs of the `adc_dc` deck (the bench and the model's own
 conversion, both at the default) gave equal records.
+
+The sampling deck of the model bench (`benches/model_sampling.sp`, the integrator alone,
+19 cycles at `reltol=1e-4`) took 17.4 CPU seconds at tt and 18.3 at ff_cold with the stock
+build, including the fit, run one at a time with the header, netlist and start-up file of
+a `signoff sim` run of the model bench of commit 9ab5c89 (load average about 3). It runs
+in every model run, at the corners and with `vin_fs`.
 
 `signoff run` starts the runs of the rows in the included `*.limits.toml` files first, in
 the order of the include list and of the rows in each, then those of the other rows, each
