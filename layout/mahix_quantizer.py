@@ -2,6 +2,7 @@
 # mahix_quantizer.py  quantizer core layout, common-centroid MIM array
 # ==============================================================================
 
+import datetime
 import sys
 from pathlib import Path
 
@@ -510,7 +511,9 @@ def build(path):
             via3(cell, x, y)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    # The header holds the time of writing. A fixed one keeps rebuilt GDS files
+    # equal byte for byte, which the record stamps compare.
+    library.write_gds(path, timestamp=datetime.datetime(1970, 1, 1))
     return library
 
 
