@@ -9,6 +9,7 @@ VIN_FS  ?= 0.8
 
 GMID    := build/gmid/nfet_01v8_tt.npz
 COSIM   := build/seq/mahix_seq_cosim.vvp
+COSIM_CUT := build/seq/mahix_seq_cut_cosim.vvp
 RTL     := rtl/mahix_seq.sv tb/mahix_seq_cosim.sv
 
 .PHONY: all build gmid rtl layout layout-plot sim test signoff datasheet clean
@@ -26,11 +27,16 @@ gmid: $(GMID)
 $(GMID): mahix/gmid.py
 	$(PYTHON) -m mahix.gmid --corner tt --corner ss --corner ff
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(COSIM_CUT)
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s mahix_seq_cosim -o $@ $(RTL)
+
+# the DC bench's wrapper, which can end its first conversion early
+$(COSIM_CUT): $(RTL) tb/mahix_seq_cut_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s mahix_seq_cut_cosim -o $@ $(RTL) tb/mahix_seq_cut_cosim.sv
 
 layout:
 	$(PYTHON) layout/mahix_quantizer.py build/gds/mahix_quantizer.gds
@@ -113,7 +119,7 @@ records-offset-gain: build
 	rm -rf $(RECORDS_OUT)/offset_gain
 	$(PYTHON) -m mahix.records stamp $(RECORDS_OUT)/offset_gain
 	status=0; \
-	$(SIGNOFF) sim $(RECORDS) adc_dc --corner tt --samples 20 --at vin_fs=0.8 -j $(RECORDS_J) \
+	$(SIGNOFF) sim $(RECORDS) adc_dc --corner tt --samples 20 --at vin_fs=0.8 --at first_decisions=32 -j $(RECORDS_J) \
 	    --out $(RECORDS_OUT)/offset_gain/sim || status=1; \
 	$(PYTHON) -m mahix.records offset-gain $(RECORDS_OUT)/offset_gain $(RECORDS_DOC) --samples 20 || status=1; \
 	sed -n '/begin generated offset_gain/,/end generated offset_gain/p' $(RECORDS_DOC); \

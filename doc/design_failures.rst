@@ -410,6 +410,47 @@ Two identical path decks gave operating points 1.6 mV apart on the integrator ou
 time 0, so k and gamma differ by up to 3e-4 from run to run. Two ``adc_dc`` runs of one
 deck gave equal records. The cause has not been found.
 
+9.5 Options changed between stop and resume
+--------------------------------------------
+A looser tolerance was meant for the conversion that only presets the ``adc_dc`` bench,
+set by ``option`` in ``.control`` after a ``stop`` and before ``resume``. In a scratch
+deck (an RC stage and a MOS on a 100 ns pulse, 10 us) the run took 11 710 time points at
+the default ``chgtol`` and 11 208 with ``chgtol=1e-11`` from the start. Stopped at 5 us and
+resumed after ``option chgtol=1e-11``, it took 11 714 points, exactly as many as a resume
+without the change, and the reverse change (loose before the stop, default after) ran
+loose to the end. ngspice 45 keeps the options with which the transient began, so the
+bench runs one setting throughout.
+
+9.6 Longer maximum step in the DC bench
+---------------------------------------
+With a maximum step of 60 ns in place of 20 ns, the ``adc_dc`` run at tt and 0.8 of full
+scale took 16 864 time points against 16 963, with equal codes. The step between edges is
+already held by the truncation error, so the setting was dropped.
+
+9.7 Device bypass not repeatable
+--------------------------------
+With ``bypass=1`` (and ``chgtol=1e-13``) two runs of one ``adc_dc`` deck at tt and 0.8 of
+full scale, first conversion cut after two decisions, differed from the operating point
+on: the VDDA current at time 0 was -58.2853268 uA in one and -58.2853267 uA in the other,
+and power_uw read 63.406 and 63.364. Without bypass, runs of one deck give equal records.
+Bypass is not used, although it takes about a tenth off the time of each point.
+
+9.8 Looser tolerances that moved a DC value
+-------------------------------------------
+A charge tolerance of 2e-13 in the ``adc_dc`` deck, and 1e-13 with ``reltol=2e-3`` and
+bypass, ran the conversion at tt and -0.9 of full scale in 14 425 and 14 390 time points
+against 16 117 at 1e-13 alone. Both moved its decimated value from -404.9513 to
+-404.4643 mV (dc_error_pct 0.00541 to 0.05952), the second in three runs alike. The deck
+keeps 1e-13, at which the nine runs of the rows keep every decimated value.
+
+9.9 Path record at a looser charge tolerance
+--------------------------------------------
+At ``chgtol=1e-13`` the path record of the model bench took 18 % fewer time points, but the
+fitted input compression b3 went from -0.88e-3 to +0.09e-3 at tt and from -4.24e-3 to
+-3.25e-3 at ff_cold, and the model's median SNDR at OSR 128 and ff_cold from 72.90 to
+74.30 dB, more than a tenth of its margin of 10.9 dB. At 5e-14 the record took 8 % fewer
+points and moved that SNDR by 0.29 dB. The record stays at 3e-14.
+
 10 Sine record
 ==============
 

@@ -85,7 +85,15 @@ def conversion_window(waves, number=2):
 
 
 def frame_in(edges, codes, marks, start, end, m=OSR):
-    """The frame whose first decision falls inside a conversion."""
+    """The frame whose first decision falls inside a conversion.
+
+    Decisions ahead of the conversion are left out, because the DC bench may
+    end its first conversion before its frame is complete.
+    """
+    inside = [index for index, edge in enumerate(edges) if edge > start]
+    edges = [edges[index] for index in inside]
+    codes = [codes[index] for index in inside]
+    marks = [marks[index] for index in inside]
     frames = split_frames(codes, marks, m)
     firsts = [edge for edge, mark in zip(edges, marks) if mark]
     chosen = [frame for frame, first in zip(frames, firsts) if start < first < end]

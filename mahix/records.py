@@ -28,7 +28,7 @@ SHARED_KEYS     = ("spice", "library", "cell")
 SHARED_BENCHES  = ("adc_dc",)
 READ_BY_RUNS    = ["analog", "benches/adc_dc.sp", "benches/adc_osr128.sp", "benches/adc_sine.sp",
                    "benches/adc_stimulus.sp", "benches/adc_channel.sp", "benches/mahix_records.toml", "build/gds/mahix_quantizer.gds",
-                   "build/seq/mahix_seq_cosim.vvp", "mahix/adc_dc.py", "mahix/decimator.py",
+                   "build/seq/mahix_seq_cosim.vvp", "build/seq/mahix_seq_cut_cosim.vvp", "mahix/adc_dc.py", "mahix/decimator.py",
                    "mahix/sine.py", "mahix/waveforms.py"]
 STAMP           = "sources.sha256"
 

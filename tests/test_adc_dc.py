@@ -42,15 +42,17 @@ def logic_wave(grid, events, start_level):
 def bench_record(frames=(FIRST, SECOND), swap_currents=False, end_cycles=0.3):
     """Columns of the adc_dc wrdata file for back-to-back conversions."""
     start = 2.6 * TICK
-    cycles = len(frames) * 34
+    lengths = [len(codes) + 2 for codes in frames]
+    begins = start + np.concatenate(([0], np.cumsum(lengths))) * CYCLE
+    cycles = sum(lengths)
     stop = start + (cycles + end_cycles) * CYCLE
     grid = np.union1d(np.arange(0, stop, 5e-9), [stop])
 
     p1, rstwin, frame, bits = [], [(0.0, 1)], [], {2: [], 1: [], 0: []}
     for number, codes in enumerate(frames):
-        begin = start + number * 34 * CYCLE
+        begin = begins[number]
         rstwin += [(begin, 1), (begin + 2 * CYCLE, 0)]
-        for cycle in range(34):
+        for cycle in range(len(codes) + 2):
             origin = begin + cycle * CYCLE
             p1 += [(origin, 0), (origin + 4.5 * TICK, 1)]
             if cycle >= 2:
@@ -64,7 +66,7 @@ def bench_record(frames=(FIRST, SECOND), swap_currents=False, end_cycles=0.3):
     rstwin.append((end, 1))
 
     vdda = np.full_like(grid, SUPPLY)
-    second = (grid > start + 34 * CYCLE) & (grid < start + 68 * CYCLE)
+    second = (grid > begins[1]) & (grid < begins[2]) if len(frames) > 1 else np.zeros_like(grid, bool)
     supply_current = np.where(second, -20e-6, -35e-6)
     sign = -1 if swap_currents else 1
     return {
@@ -107,6 +109,15 @@ def test_second_frame_and_error():
     assert result["x_hat"] == pytest.approx(decimate(SECOND))
     assert result["error_pct"] == pytest.approx(abs(decimate(SECOND) - X) / 0.9 * 100)
     assert result["error_pct"] < 0.02
+
+
+def test_short_first_conversion():
+    # the bench may end the conversion ahead of the judged one after a few decisions
+    waves = bench_record(frames=(FIRST[:4], SECOND))
+    result = adc_dc.evaluate(waves, X)
+    assert result["frame"] == SECOND
+    assert result["codes"][:4] == FIRST[:4]
+    assert result["power"] == pytest.approx(SUPPLY * (20e-6 + 1e-6 + 0.5e-6), rel=1e-3)
 
 
 def test_power_over_second_conversion():
