@@ -7,10 +7,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/mahix.toml
 VIN_FS  ?= 0.8
 
-GMID    := build/gmid/nfet_01v8_tt.npz
-COSIM   := build/seq/mahix_seq_cosim.vvp
+GMID      := build/gmid/nfet_01v8_tt.npz
+COSIM     := build/seq/mahix_seq_cosim.vvp
 COSIM_CUT := build/seq/mahix_seq_cut_cosim.vvp
-RTL     := rtl/mahix_seq.sv tb/mahix_seq_cosim.sv
+RTL       := rtl/mahix_seq.sv tb/mahix_seq_cosim.sv
 
 .PHONY: all build gmid rtl layout layout-plot sim test signoff datasheet clean
 

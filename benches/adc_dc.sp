@@ -23,8 +23,8 @@ MAHIX converter DC bench
 .param x_first         = {-sgn(vin_fs) * 0.45}
 .param t_run           = 0.3u
 .param first_decisions = 2
-.param t_cut           = {t_run + 2 * tick + (first_decisions + 1.5) * 8 * tick}
-.param t_stop          = {t_run + 2 * tick + (first_decisions + 36) * 8 * tick + 3 * tick}
+.param t_cut           = {(first_decisions + 1.5) * 8 * tick + t_run + 2 * tick}
+.param t_stop          = {(first_decisions + 36) * 8 * tick + t_run + 5 * tick}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias

@@ -91,6 +91,7 @@ tran 5n 18.5u
 wrdata model_path.txt v(p1) v(p1e) v(p2e) v(samp) v(code2) v(code1) v(code0) v(frame) v(rstwin_a)
 + v(vinp) v(vinn) v(vrefp) v(vrefn) v(xdut.ioutp) v(xdut.ioutn)
 + v(xdut.xq.topp) v(xdut.xq.topn) v(xdut.xq.cdbp) v(xdut.xq.cdbn) v(vdda)
+rusage time
 .endc
 
 .end

@@ -449,7 +449,9 @@ At ``chgtol=1e-13`` the path record of the model bench took 18 % fewer time poin
 fitted input compression b3 went from -0.88e-3 to +0.09e-3 at tt and from -4.24e-3 to
 -3.25e-3 at ff_cold, and the model's median SNDR at OSR 128 and ff_cold from 72.90 to
 74.30 dB, more than a tenth of its margin of 10.9 dB. At 5e-14 the record took 8 % fewer
-points and moved that SNDR by 0.29 dB. The record stays at 3e-14.
+points and moved that SNDR by 0.29 dB. A maximum step of 10 ns in place of 5 ns took 12 %
+of the points off, but at ss_cold the fitted h went from 0.990 to 0.969 and g from 0.956
+to 0.964. The record stays at 3e-14 and 5 ns.
 
 10 Sine record
 ==============
