@@ -377,7 +377,9 @@ patches are written.
 ==========
 
 The figures of this section come from scratch copies of the ``adc_dc``, ``startup`` and
-path decks at tt on a machine shared with other simulations.
+path decks at tt on a machine shared with other simulations. Those of notes 9.5 to 9.9
+come from the decks of commit 71f9d81 and of the ``adc_dc`` change that followed it, with
+the default ngspice build, and from model bench runs at the corners that they name.
 
 9.1 Clock from XSPICE gates
 ---------------------------
@@ -408,7 +410,8 @@ path-fit parameter by less than a fifth of its standard error.
 ------------------------------
 Two identical path decks gave operating points 1.6 mV apart on the integrator outputs at
 time 0, so k and gamma differ by up to 3e-4 from run to run. Two ``adc_dc`` runs of one
-deck gave equal records. The cause has not been found.
+deck gave equal records. The cause has not been found. At commit 71f9d81 the model bench
+gave equal path parameters in two runs at each corner and in six runs with ``vin_fs``.
 
 9.5 Options changed between stop and resume
 --------------------------------------------
@@ -424,8 +427,9 @@ bench runs one setting throughout.
 9.6 Longer maximum step in the DC bench
 ---------------------------------------
 With a maximum step of 60 ns in place of 20 ns, the ``adc_dc`` run at tt and 0.8 of full
-scale took 16 864 time points against 16 963, with equal codes. The step between edges is
-already held by the truncation error, so the setting was dropped.
+scale (first conversion cut after four decisions, ``chgtol=1e-13`` and bypass) took 16 864
+time points against 16 963, with equal codes. The step between edges is already held by
+the truncation error, so the setting was dropped.
 
 9.7 Device bypass not repeatable
 --------------------------------
