@@ -457,6 +457,18 @@ points and moved that SNDR by 0.29 dB. A maximum step of 10 ns in place of 5 ns 
 of the points off, but at ss_cold the fitted h went from 0.990 to 0.969 and g from 0.956
 to 0.964. The record stays at 3e-14 and 5 ns.
 
+9.10 Clock from a digital source
+--------------------------------
+The idle clock edges of a cycle (ticks 1.0 to 3.5, where no control line moves) cost about
+13 time points each for the corners of the PULSE clock, 16 % of the points of an
+``adc_dc`` run. With the clock given to the sequencer by an XSPICE ``d_source`` at the same
+instants as the bridged PULSE (1.5 ns after each PULSE corner), the run at tt and 0.8 of
+full scale took 11 839 points against 16 137 and kept its decimated value. But d_cosim
+reported three to five times a run that XSPICE time was behind the co-simulator's, that
+is, Icarus had taken a clock edge at a time that the analog solver then stepped back
+from, and power_uw moved from 63.425 to 63.840. Events that no analog breakpoint holds in
+place are the hazard of note 9.1, so the PULSE clock stays.
+
 10 Sine record
 ==============
 
