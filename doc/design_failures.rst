@@ -377,7 +377,9 @@ patches are written.
 ==========
 
 The figures of this section come from scratch copies of the ``adc_dc``, ``startup`` and
-path decks at tt on a machine shared with other simulations.
+path decks at tt on a machine shared with other simulations. Those of notes 9.5 to 9.9
+come from the decks of commit 71f9d81 and of the ``adc_dc`` change that followed it, with
+the default ngspice build, and from model bench runs at the corners that they name.
 
 9.1 Clock from XSPICE gates
 ---------------------------
@@ -408,7 +410,64 @@ path-fit parameter by less than a fifth of its standard error.
 ------------------------------
 Two identical path decks gave operating points 1.6 mV apart on the integrator outputs at
 time 0, so k and gamma differ by up to 3e-4 from run to run. Two ``adc_dc`` runs of one
-deck gave equal records. The cause has not been found.
+deck gave equal records. The cause has not been found. At commit 71f9d81 the model bench
+gave equal path parameters in two runs at each corner and in six runs with ``vin_fs``.
+
+9.5 Options changed between stop and resume
+--------------------------------------------
+A looser tolerance was meant for the conversion that only presets the ``adc_dc`` bench,
+set by ``option`` in ``.control`` after a ``stop`` and before ``resume``. In a scratch
+deck (an RC stage and a MOS on a 100 ns pulse, 10 us) the run took 11 710 time points at
+the default ``chgtol`` and 11 208 with ``chgtol=1e-11`` from the start. Stopped at 5 us and
+resumed after ``option chgtol=1e-11``, it took 11 714 points, exactly as many as a resume
+without the change, and the reverse change (loose before the stop, default after) ran
+loose to the end. ngspice 45 keeps the options with which the transient began, so the
+bench runs one setting throughout.
+
+9.6 Longer maximum step in the DC bench
+---------------------------------------
+With a maximum step of 60 ns in place of 20 ns, the ``adc_dc`` run at tt and 0.8 of full
+scale (first conversion cut after four decisions, ``chgtol=1e-13`` and bypass) took 16 864
+time points against 16 963, with equal codes. The step between edges is already held by
+the truncation error, so the setting was dropped.
+
+9.7 Device bypass not repeatable
+--------------------------------
+With ``bypass=1`` (and ``chgtol=1e-13``) two runs of one ``adc_dc`` deck at tt and 0.8 of
+full scale, first conversion cut after two decisions, differed from the operating point
+on: the VDDA current at time 0 was -58.2853268 uA in one and -58.2853267 uA in the other,
+and power_uw read 63.406 and 63.364. Without bypass, runs of one deck give equal records.
+Bypass is not used, although it takes about a tenth off the time of each point.
+
+9.8 Looser tolerances that moved a DC value
+-------------------------------------------
+A charge tolerance of 2e-13 in the ``adc_dc`` deck, and 1e-13 with ``reltol=2e-3`` and
+bypass, ran the conversion at tt and -0.9 of full scale in 14 425 and 14 390 time points
+against 16 117 at 1e-13 alone. Both moved its decimated value from -404.9513 to
+-404.4643 mV (dc_error_pct 0.00541 to 0.05952), the second in three runs alike. The deck
+keeps 1e-13, at which the nine runs of the rows keep every decimated value.
+
+9.9 Path record at a looser charge tolerance
+--------------------------------------------
+At ``chgtol=1e-13`` the path record of the model bench took 18 % fewer time points, but the
+fitted input compression b3 went from -0.88e-3 to +0.09e-3 at tt and from -4.24e-3 to
+-3.25e-3 at ff_cold, and the model's median SNDR at OSR 128 and ff_cold from 72.90 to
+74.30 dB, more than a tenth of its margin of 10.9 dB. At 5e-14 the record took 8 % fewer
+points and moved that SNDR by 0.29 dB. A maximum step of 10 ns in place of 5 ns took 12 %
+of the points off, but at ss_cold the fitted h went from 0.990 to 0.969 and g from 0.956
+to 0.964. The record stays at 3e-14 and 5 ns.
+
+9.10 Clock from a digital source
+--------------------------------
+The idle clock edges of a cycle (ticks 1.0 to 3.5, where no control line moves) cost about
+13 time points each for the corners of the PULSE clock, 16 % of the points of an
+``adc_dc`` run. With the clock given to the sequencer by an XSPICE ``d_source`` at the same
+instants as the bridged PULSE (1.5 ns after each PULSE corner), the run at tt and 0.8 of
+full scale took 11 839 points against 16 137 and kept its decimated value. But d_cosim
+reported three to five times a run that XSPICE time was behind the co-simulator's, that
+is, Icarus had taken a clock edge at a time that the analog solver then stepped back
+from, and power_uw moved from 63.425 to 63.840. Events that no analog breakpoint holds in
+place are the hazard of note 9.1, so the PULSE clock stays.
 
 9.5 Simulator settings in the residue bench
 --------------------------------------------
