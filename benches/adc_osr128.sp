@@ -17,6 +17,7 @@ MAHIX converter OSR 128 DC bench
 .param x_second  = {vin_fs * 0.45}
 .param x_first   = {vin_fs * 0.45}
 .param t_run     = 0.3u
+.param t_cut         = 1
 .param osr_level = {vdd}
 
 .include $ROOT/benches/adc_stimulus.sp

@@ -16,6 +16,7 @@ MAHIX converter sine record bench
 .param tick      = {1 / 8.32e6}
 .param vcm       = 0.9
 .param t_run     = 0.3u
+.param t_cut         = 1
 .param osr_level = {osr > 64 ? vdd : 0}
 
 .param record_length = 32

@@ -1,7 +1,7 @@
 * ==============================================================================
 * adc_stimulus.sp  sources, sequencer and converter of the conversion benches
 * ==============================================================================
-* Expects tick, vcm, t_run and osr_level from the deck, and the input channel
+* Expects tick, vcm, t_run, osr_level and t_cut from the deck, and the input channel
 * (vinp_s, vinn_s) from adc_channel.sp or the deck's own sources.
 
 * ------------------------------------------------------------------------------
@@ -25,16 +25,19 @@ IBIAS vdda ibias 100n
 VCLK clk  0 PULSE(0 {vdd} {tick / 2} 1n 1n {tick / 2 - 1n} {tick})
 VRST rstn 0 PWL(0 0 {t_run} 0 {t_run + 1n} {vdd})
 VOSR osr  0 {osr_level}
+VCUT cut  0 PWL(0 0 {t_cut} 0 {t_cut + 1n} {vdd})
 
-AIN [clk rstn osr cmp] [clk_d rstn_d osr_d cmp_d] in_bridge
+* The bench wrapper ends a conversion at the counted cycle in which cut rises,
+* through the sequencer's own reset. A t_cut past the run never cuts.
+AIN [clk rstn osr cmp cut] [clk_d rstn_d osr_d cmp_d cut_d] in_bridge
 .model in_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
 
-ASEQ [clk_d rstn_d osr_d cmp_d]
+ASEQ [clk_d rstn_d osr_d cmp_d cut_d]
 + [p1_d p1e_d p2_d p2e_d rsti_d cmrst_d c2vi_d c2vcm_d arst_d topen_d cdvg_d cdvcm_d cdrst_d samp_d
 +  qp2_d qp1_d qp0_d qn2_d qn1_d qn0_d strobe_d code2_d code1_d code0_d frame_d rstwin
 +  dacp6_d dacp5_d dacp4_d dacp3_d dacp2_d dacp1_d dacp0_d dacn6_d dacn5_d dacn4_d dacn3_d dacn2_d dacn1_d dacn0_d]
 + sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/mahix_seq_cosim.vvp"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/mahix_seq_cut_cosim.vvp"]
 
 AOUT
 + [p1_d p1e_d p2_d p2e_d rsti_d cmrst_d c2vi_d c2vcm_d arst_d topen_d cdvg_d cdvcm_d cdrst_d samp_d
