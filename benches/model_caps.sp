@@ -15,6 +15,7 @@ set num_threads=1
 set filetype=ascii
 ac lin 1 1meg 1meg
 write model_caps.raw
+rusage time
 .endc
 
 .end

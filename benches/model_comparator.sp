@@ -116,6 +116,7 @@ wrdata model_comparator.dat v(strobe)
 + v(x6.trim) v(x7.trim) v(x8.trim) v(x9.trim) v(x10.trim)
 + v(x11.trim) v(x12.trim) v(x13.trim) v(x14.trim) v(x15.trim)
 + v(x16.trim) v(x17.trim) v(x18.trim) v(x19.trim) v(x20.trim)
+rusage time
 .endc
 
 .end

@@ -74,6 +74,7 @@ echo "int_noise_v = $&noise2.int_noise"
 echo "int_gain = $&noise1.int_gain"
 echo "add_noise_v = $&noise4.add_noise"
 echo "add_gain = $&noise3.add_gain"
+rusage time
 .endc
 
 .end

@@ -84,6 +84,7 @@ option numdgt=8
 save v(p1) v(vinp) v(vinn) v(outp) v(outn)
 tran 5n $&t_stop
 wrdata model_sampling.txt v(p1) v(vinp) v(vinn) v(outp) v(outn)
+rusage time
 .endc
 
 .end
