@@ -380,6 +380,8 @@ The figures of this section come from scratch copies of the ``adc_dc``, ``startu
 path decks at tt on a machine shared with other simulations. Those of notes 9.5 to 9.9
 come from the decks of commit 71f9d81 and of the ``adc_dc`` change that followed it, with
 the default ngspice build, and from model bench runs at the corners that they name.
+Notes 9.11 to 9.13 come from the residue, residue-return and loop benches of commit
+71f9d81 with the default build, at the corners that they name.
 
 9.1 Clock from XSPICE gates
 ---------------------------
@@ -394,8 +396,10 @@ processed ahead of analog steps that are later rejected. The analog clock was ke
 ``trtol`` of 14 and 20, set as an option or in ``.control``, changed no time point and no
 iteration, because the step near each control edge is held by the charge tolerance. A
 ``chgtol`` of 3e-14 meets the run-time ceiling of ``adc_dc`` but moves ``power_uw`` by
-0.12 %, and ``bypass`` biases the static currents (VCM current 8 % low), so neither is
-used in the converter runs. A ``chgtol`` of 1e-13 changed three codes of a whole
+0.12 %, and ``bypass`` biases the static currents (VCM current 8 % low), so neither was
+used in the converter runs then. Judged against a tenth of each row's margin, a power move
+of that size is far inside the 2.7 uW allowed, and ``adc_dc`` now runs at 1e-13 (note
+9.8). A ``chgtol`` of 1e-13 changed three codes of a whole
 conversion where a 10 us window had shown equal codes, so code equality is checked over
 whole runs only.
 
@@ -469,7 +473,7 @@ is, Icarus had taken a clock edge at a time that the analog solver then stepped 
 from, and power_uw moved from 63.425 to 63.840. Events that no analog breakpoint holds in
 place are the hazard of note 9.1, so the PULSE clock stays.
 
-9.5 Simulator settings in the residue bench
+9.11 Simulator settings in the residue bench
 --------------------------------------------
 Scratch copies of the quantizer_residue deck of commit 71f9d81, with all 16 cycles, were
 run for the worst mismatch draw of each corner with the fast build. A charge tolerance of 1e-13 saved about
@@ -483,8 +487,8 @@ them is used. Dropping the seven cycles that lie 2 mV from a threshold halved th
 left every figure of the 80 draws equal, but those cycles hold the largest residues and
 choose codes that the planted bit-1 fault otherwise leaves unchosen, so all 16 cycles stay.
 
-9.6 Charge tolerance and bypass in the residue-return bench
------------------------------------------------------------
+9.12 Charge tolerance and bypass in the residue-return bench
+------------------------------------------------------------
 A charge tolerance of 1e-13 took 30 % off the residue_return bench of commit 71f9d81
 (fast build, four corners), but moved return_error_pct at ss_cold from 0.3835 to
 0.4224 %, three times a tenth of that corner's margin (0.012 %). ``bypass=1`` moved it to 0.3695 % and saved nothing. On top of
@@ -494,8 +498,8 @@ cycles the bench read 0.19 % at ss_cold and could not be read at tt and ff_cold.
 bench runs at a charge tolerance of 3e-14 with one reset cycle, which moved
 return_error_pct by at most 0.0044 %.
 
-9.7 Hold trims by bisection
----------------------------
+9.13 Hold trims by bisection
+----------------------------
 In ota_add_loop every point of the DC sweeps that trim the frozen holds falls back to gmin
 stepping, and those sweeps took 8 of the 13 s of the run at ss_cold (commit 71f9d81, fast
 build). A bisection with single operating points, five halvings a trim, took 4.7 s for

@@ -283,3 +283,58 @@ run that covers each finding now, with its figures in ``README.md`` and
      - Settling and gain each took 0.5 % against one 0.5 % row.
      - 0.2 % static and 0.3 % series settling.
      - As E1 and E2.
+
+5 Findings on the fourth step
+=============================
+
+The fourth step (the comparator's NAND latch, the residue-return bench and trim, the wider
+core switches and the run-time settings) was reviewed from two clean-clone CI runs with the
+stock simulator, the netlists, the residue-return and memory results at every corner, the
+run times in CI and held-out sine conversions. The last column names the test or run that
+covers each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - G1
+     - serious
+     - CI runs the stock ngspice build, about five times slower on the whole-converter
+       decks than the default build, and the clean-clone run took 334 CPU minutes, which
+       a 2-core machine could not finish in 120 minutes. Run times had been taken with
+       the default build.
+     - Every bench timed with the stock build. The first conversion of ``adc_dc`` ends
+       after two decisions through the sequencer's own reset, and the deck runs at a
+       charge tolerance of 1e-13 C. Start-up is recorded to 15.1 us and judged as the
+       worst of its last four cycles. Shorter trims and larger steps in the loop benches,
+       one reset cycle in the residue-return bench. Each change was compared at every
+       corner before it was kept.
+     - The clean-clone ``.ci/run`` with ``FARM_NGSPICE=0``: its wall time, CPU minutes
+       and per-run table against the ceilings in ``README.md`` section 7, with the
+       comparison of every changed bench. Failure notes 9.5 to 9.13.
+   * - G2
+     - serious
+     - The OSR 128 sine record never completed, so the input compression b3 was never
+       held to transistors. A held-out record at ff_cold put the model's third harmonic
+       more than 10 dB off, and the worst-corner SNDR row was set by a fitting artefact.
+     - Both records run with the default build at tt and ff_cold. The compression is
+       fitted as b3 x^3 + b5 x^5 from the integrator alone on 16 DC inputs
+       (``benches/model_sampling.sp``), which the model bench runs at every corner, and
+       the path fit holds it.
+     - ``make records-sine128`` with ``SINE_CORNER=tt`` and ``SINE_CORNER=ff_cold``
+       (``doc/records.rst`` section 4): third harmonic -80.33 and -91.73 dBc on
+       transistors against -79.78 and -91.05 dBc in the model. ``tests/test_blocks.py``
+       recovers known terms from a synthetic sampling record. Failure notes 10.2 to 10.5.
+   * - G3
+     - minor
+     - The adder's cross-coupled 0.78 fF trim cancels the drawn core's coupling into its
+       own summing node. It returns 0.38 % too much at ss_cold against 0.005 % at tt, and
+       holds only for the present routing between the adder and the core.
+     - None yet. The row is met at every corner.
+     - ``residue_return`` at every corner in every CI run (0.005 to 0.39 %). The trim is
+       derived again from the extraction when the adder or the top level is drawn.

@@ -45,9 +45,10 @@ by `layout/mahix_quantizer.py` and simulated extracted in every run of the conve
 ## 2 Results
 
 The figures below are the worst over the corners and mismatch samples that each row names.
-They come from `.ci/run` on a clean clone of commit 82170c6, alone on the 8-core machine
-with an empty HOME, which ran `signoff run` on `signoff/mahix.toml` and
-`signoff/mahix_quantizer.toml`. Both ended SIGNOFF PASS. The quantizer core is simulated
+They come from `.ci/run` on a clean clone of commit 0cc7db1 with the stock ngspice build
+(`FARM_NGSPICE=0`), alone on the 8-core machine with an empty HOME, which ran `signoff run`
+on `signoff/mahix.toml` and `signoff/mahix_quantizer.toml`. Both ended SIGNOFF PASS, and
+a second clean-clone run of the same commit gave the same table. The quantizer core is simulated
 as extracted from its layout (C only) in every converter row, and the other blocks as
 schematics. The model rows come from the behavioural model with the parameters that its
 bench measured at the same corner. The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C),
@@ -57,7 +58,7 @@ ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C).
 |---|---|---|---|---|
 | dc_error_typ, DC error, OSR 32, three points | ≤ 0.15 % of span | 0.0379 % | tt, vin_fs 0.8 | extracted core |
 | dc_error_corners, DC error, OSR 32, two points | ≤ 0.4 % of span | 0.0595 % | ff_cold, vin_fs -0.9 | extracted core |
-| power, analog with reference charge | ≤ 90 uW | 64.3 uW | tt, vin_fs -0.9 | extracted core |
+| power, analog with reference charge | ≤ 90 uW | 64.4 uW | tt, vin_fs -0.9 | extracted core |
 | pm_int_dm, integrator OTA, differential | ≥ 55 deg | 80.6 deg | ss_cold | schematic |
 | pm_int_cm, integrator OTA, CMFB | ≥ 55 deg | 78.4 deg | ss_hot | schematic |
 | pm_add_dm, adder OTA, differential | ≥ 55 deg | 59.2 deg | ss_cold | extracted core as load |
@@ -65,34 +66,37 @@ ss_hot (1.7 V, 70 C) and ff_cold (1.9 V, 0 C).
 | startup, ready after the supply ramp | ≤ 20 us | 4.08 us | ss_cold | extracted core |
 | residue_error, 20 mismatch samples a corner | ≤ 6 mV | 3.06 mV | ss_cold, sample 15 | extracted |
 | unit_cap_spread, SAR unit capacitors | stretch, no limit | 0.055 % sigma | tt | extracted |
-| sndr_osr128, median of 20 draws | ≥ 62 dB | 72.9 dB | ff_cold | model |
+| sndr_osr128, median of 20 draws | ≥ 62 dB | 75.6 dB | tt | model |
 | model_agreement, three DC conversions | ≤ 0.1 % of span | 0.054 % | tt, vin_fs -0.9 | model and extracted core |
-| sndr_osr128_nominal | stretch, ≥ 68 dB | 77.8 dB | tt | model |
-| sndr_osr32, median of 20 draws | stretch, ≥ 58 dB | 64.0 dB | ff_cold | model |
+| sndr_osr128_nominal | stretch, ≥ 68 dB | 76.3 dB | tt | model |
+| sndr_osr32, median of 20 draws | stretch, ≥ 58 dB | 64.4 dB | ff_cold | model |
 | seq_bench_failures | 0 | 0 | | RTL |
 | seq_reset_unknowns | 0 | 0 | | RTL |
 | seq_setup_slack, slow and fast, 5 % derate | ≥ 0 ns | 27.97 ns | slow | routed sky130hd |
 | seq_hold_slack, slow and fast, 5 % derate | ≥ 0 ns | 0.112 ns | fast | routed sky130hd |
 | seq_route_violations | 0 | 0 | | routed sky130hd |
-| model_codes_agree, codes of the model's conversion | stretch, no limit | 17 to 21 of 32 | tt | model and extracted core |
-| startup_cm_offset, common modes at 30 us | ≤ 20 mV | 8.4 mV | ss_cold | extracted core |
-| startup_bias_error, bias currents at 30 us | ≤ 5 % | 1.6 % | ss_cold | extracted core |
+| model_codes_agree, codes of the model's conversion | stretch, no limit | 14 to 20 of 32 | tt | model and extracted core |
+| startup_cm_offset, common modes, worst of the four cycles to 15 us | ≤ 20 mV | 8.5 mV | ss_cold | extracted core |
+| startup_bias_error, bias currents, worst of the four cycles to 15 us | ≤ 5 % | 1.6 % | ss_cold | extracted core |
 | comparator_memory, threshold after highs less after lows | ≤ 0.5 mV | 0.0073 mV | ff_cold | schematic |
 | adder_settling, Va at the top-plate opening | ≤ 0.5 % | 0.35 % | ss_hot | extracted core as load |
-| residue_return, \|1 - h\| at the top-plate opening | ≤ 0.5 % | 0.38 % | ss_cold | extracted core |
-| sndr_osr128_ideal_dac, same draws, ideal DAC | stretch, no limit | 73.0 to 77.7 dB | all corners | model |
-| dac_mismatch_share | stretch, no limit | 0.09 to 0.70 dB | all corners | model |
+| residue_return, \|1 - h\| at the top-plate opening | ≤ 0.5 % | 0.39 % | ss_cold | extracted core |
+| sndr_osr128_ideal_dac, same draws, ideal DAC | stretch, no limit | 76.1 to 78.6 dB | all corners | model |
+| dac_mismatch_share | stretch, no limit | 0.56 to 0.80 dB | all corners | model |
 | ota_int_offset, integrator OTA offset | stretch, no limit | 4.76 mV sigma | tt | schematic |
 | mahix_quantizer residue_error, nominal devices | ≤ 6 mV | 1.95 mV | ff_cold | extracted |
 
 The rows from model_codes_agree down are the project's own, and so is the last row, which
 `signoff/mahix_quantizer.toml` holds on the core alone. The others are the
-specification's, and every row is met. The model's SNDR at OSR 128 is 76.9 to 77.1 dB at
-tt and the ss corners and 72.9 dB at ff_cold, where the path fit reads a larger input
-compression (datasheet, section 11), so the worst corner stands 10.9 dB above its row.
+specification's, and every row is met. The model's SNDR at OSR 128 is 75.6 dB at tt and
+77.4 to 77.8 dB at the other corners. The input compression that sets the third harmonic,
+b3 x³ + b5 x⁵, is now fitted from the integrator alone on DC inputs, and it is largest at
+tt, so the worst corner stands 13.6 dB above its row. The OSR 128 sine records on
+transistors at tt and ff_cold give the model's third harmonic within 0.7 dB
+(`doc/records.rst`, section 4).
 The residue row has 2.9 mV of margin at its worst sample and the adder's differential
-margin stands 4.2 deg above 55 deg at ss_cold. The residue-return row measures 0.01 to
-0.38 % over the corners, of which the series settling is 0.01 to 0.06 %, and the adder's
+margin stands 4.2 deg above 55 deg at ss_cold. The residue-return row measures 0.005 to
+0.39 % over the corners, of which the series settling is 0.01 to 0.05 %, and the adder's
 A0 is 66.4 to 68.4 dB. The comparator's memory is 0.001 to 0.007 mV.
 
 The same run applies four planted faults, each a patch to a copy of the tree, and catches
@@ -106,7 +110,7 @@ all four.
 - `tests/faults/seq_bit1_kept_on_high.patch` keeps SAR bit 1 on the wrong CMP level.
   `seq_bench` counted 15 365 failures.
 - `tests/faults/dac_unit3_wide.patch` draws one feedback-DAC unit 10 % wide. The model's
-  SNDR at OSR 128 fell to 53.0 to 53.8 dB at the four corners.
+  SNDR at OSR 128 fell to 52.9 to 53.4 dB at the four corners.
 
 ## 3 Quantizer core layout
 
@@ -219,7 +223,7 @@ CI (`doc/records.rst`), and
 `make datasheet DATASHEET_RUN=<run folder>` draws the datasheet's curves and its
 characteristics table from a sign-off run. `make signoff` runs the converter's sign-off, and
 `.ci/run` installs what it needs, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` (the converter's on every core, the two short ones beside it
+configuration in `signoff/` (the converter's on every core, the drawn core's beside it
 on one more) and prints `signoff/pending`. The Python packages are numpy,
 scipy, pytest, matplotlib and gdstk (`requirements.txt`). The picture script uses the
 klayout module (`pip install klayout`).
@@ -243,84 +247,97 @@ first conversion after power-up starts from the design common mode.
 
 ## 7 Run times
 
-The clean-clone `.ci/run` of commit 82170c6 (section 2), alone on the 8-core machine with
-an empty HOME, took 45.0 minutes of wall time and 325 CPU minutes (19 357 s user and 137 s
-system, from `/usr/bin/time` around `.ci/run`), against the 30 minutes and 207 CPU minutes
-of the plan's priced table. The specification rows of `mahix` took 39.1 minutes of wall
-time and its two planted faults 5.2, and `signoff/mahix_quantizer.toml` ran beside them on
-one more core. Both totals are over, and stand as `cpu_budget` in `signoff/pending`.
+CI runs the stock ngspice build. The clean-clone `.ci/run` of commit 0cc7db1 (section 2)
+with `FARM_NGSPICE=0`, alone on the 8-core machine with an empty HOME, took 11.0 minutes
+of wall time and 70.9 CPU minutes (4 188 s user and 67 s system, from `/usr/bin/time`
+around `.ci/run`), against the 160 CPU minutes that plan section 8.6 allows before the
+feedback DAC and DWA. @CGROUP@
 
-The table gives each bench's runs in that run, with the wall time of each run from the
-times of its files. Every run is one ngspice thread and about 7.2 of the 8 cores were
-busy, so a run's wall time is close to its CPU time on a loaded machine.
+The table gives the stock CPU minutes of each run in that CI run, with the ceiling of plan
+section 8.6. Every deck ends with `rusage time`, so each run's log holds ngspice's own CPU
+count ("Total analysis time"), and the figures below are those counts, taken while about
+6.4 of the 8 cores were busy. The last rows have no deck of that kind and give the times
+that signoff printed.
 
-| Bench | Runs | Minutes each | Minutes in all | Ceiling each |
+| Run | Count | Minutes each | Minutes in all | Ceiling each |
 |---|---|---|---|---|
-| adc_dc | 9 | 14.2 to 17.3 | 144.6 | 6 |
-| model, three with vin_fs and four at the corners | 7 | 4.5 to 16.5 | 68.0 | 9 and 4 |
-| quantizer_residue | 80 | 0.4 to 0.7 | 39.8 | 0.35 |
-| startup | 4 | 5.9 to 6.6 | 25.2 | 4 |
-| ota_add_loop | 4 | 1.9 to 2.6 | 8.8 | 1.5 |
-| residue_return | 4 | 1.5 to 1.7 | 6.4 | 1.5 |
-| seq_flow | 1 | 5.1 | 5.1 | 10 with seq_bench |
-| ota_int_loop | 4 | 0.6 to 1.2 | 3.5 | 1.5 |
-| comparator_memory | 4 | 0.3 to 0.4 | 1.3 | 1.5 |
-| ota_int_offset, seq_bench | 21 | under 0.1 | 0.3 | |
+| adc_dc | 9 | 1.47 to 2.78 | 19.5 | 5 |
+| model with vin_fs (sampling, path record and own conversion) | 3 | 4.70 to 5.04 | 14.5 | 6 |
+| model at a corner | 4 | 1.70 to 1.82 | 7.1 | 3 |
+| quantizer_residue, 20 samples at 4 corners | 80 | 0.18 to 0.21 | 15.5 | 0.3 |
+| startup | 4 | 0.43 to 0.46 | 1.8 | 2 |
+| residue_return | 4 | 0.42 to 0.45 | 1.8 | 1 |
+| ota_add_loop | 4 | 0.35 to 0.38 | 1.5 | 1 |
+| ota_int_loop | 4 | 0.12 to 0.24 | 0.8 | 1 |
+| comparator_memory | 4 | 0.17 to 0.18 | 0.7 | 1 |
+| ota_int_offset | 20 | under 0.01 | 0.01 | |
+| planted faults of `signoff/mahix.toml`, model at 4 corners | 4 | 1.78 to 1.98 | 7.5 | 14 in all |
+| `signoff/mahix_quantizer.toml`, whole, on one core | 1 | 2.6 of wall time | | 8 |
+| seq_flow, two threads, and seq_bench | 2 | 2.35 of wall time | | 10 |
 
-The `adc_dc` runs took twice the 7 to 9 minutes of the earlier CI runs. In the first 17
-minutes the three model runs with `vin_fs` each ran two ngspice processes beside eight
-`adc_dc` runs, so eleven simulations shared the 8 cores. The runs below were timed with
-`/usr/bin/time` around one `signoff sim` of each bench at tt (`-j 1`, extracted core)
-while other work kept the machine loaded, with a load average of 7 to 19.
+The ngspice counts add up to 72.3 minutes, more than `/usr/bin/time` reports for the whole
+run, so `/usr/bin/time` misses part of the processes that signoff starts. @CGROUP2@
 
-| Run | Before | After |
-|---|---|---|
-| adc_dc, vin_fs = 0.8, two conversions (66.4 us) | 944 s | unchanged |
-| startup | 777 s (61 us) | 413 s (31 us) |
-| model, vin_fs = 0.8, path record and own conversion, two processes at once | 1291 s, 18.2 min wall | 1294 s, 17.6 min wall |
+Every change of run settings was taken only where it moved no figure by more than a tenth
+of its margin to its limit and no DC conversion's decimated value. The figures were
+compared at every corner, before (commit 71f9d81) and after, with the fast build, whose
+waveforms are those of the stock build. The changes are the following.
 
-A whole-converter run has 2496 circuit equations, because each kit MOS brings its body
-resistor and series-resistance nodes. In the first 10 us of `adc_dc`, ngspice's `rusage`
-counted 7548 time points, 1404 of them rejected by the truncation-error test, and 26117
-Newton iterations; 67 % of the time went to device loads and 18 % to LU factoring. A cycle
-takes about 690 time points. A clock edge that changes no bus bit costs about 14 of them,
-for its two PULSE corners and the regrowth of the step after them, and an edge of the
-control bus 45 to 70, most in the 3 ns after the 1 ns bridge ramps, where the step is held
-by the charge tolerance (`chgtol`).
+- `adc_dc`: the conversion at the opposite full scale ends after two decisions. The bench
+  wrapper `tb/mahix_seq_cut_cosim.sv` loads the sequencer's cycle counter with its last
+  count, so the product RTL ends that frame and runs its own two reset cycles. Those reset
+  the integrator, the adder, Cd, the SAR register and both CMFBs, and what crosses them (the
+  last code, the comparator's last decision, references and bias) is left by the last
+  cycles at the opposite full scale. With the cut alone the judged codes of all nine runs
+  were equal, although five first frames ended on another code than D[32]. The deck runs
+  at `chgtol=1e-13`.
+- `startup`: recorded to 15.1 us at `chgtol=1e-13`. The common modes and bias currents are
+  judged as the worst of the four cycles to 15 us against the same design values, which is
+  at least the value at any later time because they repeat every four cycles from about
+  12 us, and the post fails a record still moving by more than a tenth of its band.
+- `ota_int_loop` and `ota_add_loop`: hold trims in three sweeps of 11 points and 10 ns
+  transient steps. `ota_add_loop` cuts short the Newton attempts before gmin stepping.
+- `residue_return`: one reset cycle and `chgtol=3e-14`.
+- The model bench gained the sampling deck (`benches/model_sampling.sp`, about 0.3 minutes)
+  for its input compression (section 2), which may move the model's SNDR rows.
 
-Settings were compared on that 10 us window against a reference at `chgtol=1e-15`. The
-table gives the CPU time of each, also on the loaded machine.
+The figures that moved are listed below, worst over the runs named, before and after.
 
-| Setting | CPU | Time points | VDDA power against the reference | Codes |
-|---|---|---|---|---|
-| as it stands (`chgtol=1e-14`) | 121.5 s | 7548 | +0.009 % | equal |
-| `chgtol=3e-14` | 96.4 s | 6009 | +0.076 % | equal |
-| `chgtol=1e-13` | 73.8 s | 4555 | +0.105 % | equal |
-| `bypass=1` | 101.7 s | 7558 | +0.035 %, VCM current -8 % | equal |
-| `chgtol=1e-13 bypass=1` | 65.0 s | 4551 | +0.271 % | equal |
-| `itl4=30`, `trtol=14`, `trtol=20` | 108 to 118 s | 7548 | no change at all | equal |
+| Bench | Figure | Corner | Before | After | Tenth of the margin |
+|---|---|---|---|---|---|
+| adc_dc, 9 runs | decimated value and dc_error_pct | all | | equal in all 9 runs | none may move |
+| adc_dc, 9 runs | power_uw | tt, vin_fs 0.8 | 63.358 | 63.425 | 2.7 |
+| startup | cm_offset_mv | ss_cold | 8.377 | 8.478 | 1.16 |
+| startup | bias_error_pct | ss_cold | 1.572 | 1.576 | 0.34 |
+| ota_add_loop | pm_dm_deg | ss_hot (ss_cold equal at 59.15) | 81.35 | 81.28 | 2.6 |
+| ota_add_loop | settle_error_pct | ss_hot | 0.3547 | 0.3512 | 0.0145 |
+| ota_int_loop | pm_dm_deg | ss_cold | 80.58 | 80.59 | 2.6 |
+| residue_return | return_error_pct | ss_cold | 0.3835 | 0.3873 | 0.0117 |
+| residue_return | return_error_pct | ss_hot | 0.3782 | 0.3826 | 0.0122 |
+| model | sndr_osr128_db | tt | 77.02 | 75.57 | compression mended |
+| model | sndr_osr128_db | ff_cold | 72.90 | 77.38 | compression mended |
+| model | sndr_osr128_nominal_db | tt | 77.84 | 76.33 | compression mended |
+| model | dc_agreement_pct | tt | 0.054 | 0.054 | 0.0046 |
 
-The `adc_dc` deck keeps the default, because its power figure moves with every looser
-setting. A whole run at `chgtol=3e-14` took 619 s (load average 10.7) with equal codes and
-dc_error_pct, and power_uw 62.852 against 62.779. Over a whole run at `chgtol=1e-13`,
-inside the model bench, three codes of the second conversion changed (32 of 32 equal
-became 29, with the same decimated value). The path record runs at `chgtol=3e-14`, which
-leaves its 16 codes equal and every path-fit parameter within a fifth of its standard
-error. A larger maximum time step in the path record (20 ns in place of 5 ns) saved 13 %
-of the points but raised the quantizer fit's rms from 0.42 to 0.58 mV, and was dropped.
-The start-up record at `chgtol=1e-13` took 169 s in place of 413 s with ready_us and
-bias_error_pct equal and cm_offset_mv 0.025 mV higher; it stays at the default.
+The quantizer_residue, comparator_memory and ota_int_offset figures are equal in every
+sample. The settings that were tried and dropped, with the figures that they moved, are in
+`doc/design_failures.rst`, notes 9.5 to 9.13.
 
-Two path records from the same deck can differ slightly from the operating point on
-(1.6 mV on the integrator outputs at t = 0), so the quantizer and adder parameters differ
-by up to 3e-4 between runs. Two runs of the `adc_dc` deck (the bench and the model's own
-conversion, both at the default) gave equal records.
+The same decks were timed alone or lightly loaded with the stock build on this machine,
+before and after, in stock CPU seconds. This machine ran the 71f9d81 `adc_dc` deck in
+264 to 281 s, where plan section 8.6 gives about 11.5 minutes for the earlier runs, so the
+ratios are the measure that carries over to another machine.
 
-The sampling deck of the model bench (`benches/model_sampling.sp`, the integrator alone,
-19 cycles at `reltol=1e-4`) took 17.4 CPU seconds at tt and 18.3 at ff_cold with the stock
-build, including the fit, run one at a time with the header, netlist and start-up file of
-a `signoff sim` run of the model bench of commit 9ab5c89 (load average about 3). It runs
-in every model run, at the corners and with `vin_fs`.
+| Run | Before | After | Ratio |
+|---|---|---|---|
+| adc_dc, tt and ff_cold | 253 to 281 | 87 to 98 | 0.33 to 0.35 |
+| model with vin_fs, before the sampling deck | 306 to 342 | 161 to 165 | 0.47 to 0.54 |
+| model at a corner, before the sampling deck | 99 | 92 | 0.93 |
+| startup | 118 to 123 | 33 | 0.27 to 0.28 |
+| ota_add_loop | 57 to 59 | 25 to 27 | 0.44 to 0.45 |
+| ota_int_loop | 23 | 14 | 0.63 |
+| residue_return | 32 to 34 | 28 to 29 | 0.81 to 0.92 |
+| comparator_memory | 12.6 | 11.7 | unchanged deck |
 
 `signoff run` starts the runs of the rows in the included `*.limits.toml` files first, in
 the order of the include list and of the rows in each, then those of the other rows, each
