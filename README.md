@@ -247,41 +247,44 @@ first conversion after power-up starts from the design common mode.
 
 ## 7 Run times
 
-CI runs the stock ngspice build. The clean-clone `.ci/run` of commit 0cc7db1 (section 2)
-with `FARM_NGSPICE=0`, alone on the 8-core machine with an empty HOME, took 11.0 minutes
-of wall time and 70.9 CPU minutes (4 188 s user and 67 s system, from `/usr/bin/time`
-around `.ci/run`), against the 160 CPU minutes that plan section 8.6 allows before the
-feedback DAC and DWA. @CGROUP@
+CI runs the stock ngspice build. Two clean-clone `.ci/run`s of commit 0cc7db1 (section 2)
+with `FARM_NGSPICE=0`, each alone on the 8-core machine with an empty HOME, took 11.0 and
+12.0 minutes of wall time and 70.9 and 77.5 CPU minutes (user plus system, from
+`/usr/bin/time` around `.ci/run`), against the 160 CPU minutes that plan section 8.6
+allows before the feedback DAC and DWA. The second run also ran in a control group of its
+own, whose CPU count, 77.5 minutes, agrees with `/usr/bin/time`. On two cores that CPU
+time alone sets about 39 minutes.
 
-The table gives the stock CPU minutes of each run in that CI run, with the ceiling of plan
-section 8.6. Every deck ends with `rusage time`, so each run's log holds ngspice's own CPU
-count ("Total analysis time"), and the figures below are those counts, taken while about
-6.4 of the 8 cores were busy. The last rows have no deck of that kind and give the times
-that signoff printed.
+The table gives each run's minutes in the two CI runs, with the ceiling of plan section
+8.6. Every deck ends with `rusage time`, so each run's log holds ngspice's "Total analysis
+time". That is the elapsed time of the analysis, and a run is one thread, so it bounds the
+run's CPU time from above. With about 6.4 of the 8 cores busy the two stay close: the
+counts of the first run add up to 72.3 minutes, against 70.9 CPU minutes for the whole of
+CI. The last rows have no such deck and give wall times, from the durations that signoff
+printed and the times of the run folder's files.
 
-| Run | Count | Minutes each | Minutes in all | Ceiling each |
+| Run | Count | Minutes each | Minutes in all, first and second run | Ceiling each |
 |---|---|---|---|---|
-| adc_dc | 9 | 1.47 to 2.78 | 19.5 | 5 |
-| model with vin_fs (sampling, path record and own conversion) | 3 | 4.70 to 5.04 | 14.5 | 6 |
-| model at a corner | 4 | 1.70 to 1.82 | 7.1 | 3 |
-| quantizer_residue, 20 samples at 4 corners | 80 | 0.18 to 0.21 | 15.5 | 0.3 |
-| startup | 4 | 0.43 to 0.46 | 1.8 | 2 |
-| residue_return | 4 | 0.42 to 0.45 | 1.8 | 1 |
-| ota_add_loop | 4 | 0.35 to 0.38 | 1.5 | 1 |
-| ota_int_loop | 4 | 0.12 to 0.24 | 0.8 | 1 |
-| comparator_memory | 4 | 0.17 to 0.18 | 0.7 | 1 |
-| ota_int_offset | 20 | under 0.01 | 0.01 | |
-| planted faults of `signoff/mahix.toml`, model at 4 corners | 4 | 1.78 to 1.98 | 7.5 | 14 in all |
-| `signoff/mahix_quantizer.toml`, whole, on one core | 1 | 2.6 of wall time | | 8 |
-| seq_flow, two threads, and seq_bench | 2 | 2.35 of wall time | | 10 |
-
-The ngspice counts add up to 72.3 minutes, more than `/usr/bin/time` reports for the whole
-run, so `/usr/bin/time` misses part of the processes that signoff starts. @CGROUP2@
+| adc_dc | 9 | 1.47 to 3.05 | 19.5, 21.7 | 5 |
+| model with vin_fs (sampling, path record and own conversion) | 3 | 4.70 to 5.60 | 14.5, 16.7 | 6 |
+| model at a corner | 4 | 1.70 to 2.40 | 7.1, 8.4 | 3 |
+| quantizer_residue, 20 samples at 4 corners | 80 | 0.18 to 0.25 | 15.5, 16.4 | 0.3 |
+| startup | 4 | 0.43 to 0.51 | 1.8, 2.0 | 2 |
+| residue_return | 4 | 0.42 to 0.50 | 1.8, 1.9 | 1 |
+| ota_add_loop | 4 | 0.35 to 0.43 | 1.5, 1.6 | 1 |
+| ota_int_loop | 4 | 0.12 to 0.24 | 0.8, 0.8 | 1 |
+| comparator_memory | 4 | 0.17 to 0.19 | 0.7, 0.7 | 1 |
+| ota_int_offset | 20 | under 0.01 | 0.01, 0.01 | |
+| planted faults of `signoff/mahix.toml`, model at 4 corners | 4 | 1.78 to 2.19 | 7.5, 7.8 | 14 in all |
+| `signoff/mahix_quantizer.toml`, whole, on one core | 1 | 2.6 to 3.0 of wall time | | 8 |
+| seq_flow, two threads, and seq_bench | 2 | 2.35 to 2.44 of wall time | | 10 |
 
 Every change of run settings was taken only where it moved no figure by more than a tenth
 of its margin to its limit and no DC conversion's decimated value. The figures were
-compared at every corner, before (commit 71f9d81) and after, with the fast build, whose
-waveforms are those of the stock build. The changes are the following.
+compared at every corner, before (commit 71f9d81) and after, with the fast build. Its
+codes and decimated values are those of the stock build, and its currents differ from the
+stock build's in the ninth digit (power_uw by up to 0.008 uW). The changes are the
+following.
 
 - `adc_dc`: the conversion at the opposite full scale ends after two decisions. The bench
   wrapper `tb/mahix_seq_cut_cosim.sv` loads the sequencer's cycle counter with its last
