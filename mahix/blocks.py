@@ -9,7 +9,7 @@ includes and reads what it records.
 import numpy as np
 
 from mahix.decimator import level
-from mahix.waveforms import WaveformError, read_waveforms
+from mahix.waveforms import WaveformError, crossings, read_waveforms
 
 TICK = 961.5e-9 / 8
 DRAWS = 20
@@ -346,17 +346,19 @@ def sampling_codes(inputs, feedback, b=7 / 8):
     return codes
 
 
+def pwl_source(name, node, words):
+    """PWL source lines, four points a line; words are the points as text."""
+    return ([f"{name} {node} 0 PWL("]
+            + ["+ " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
+            + ["+ )"])
+
+
 def pulses(name, node, times, low, high, edge=1e-9):
     """PWL source that is high over each (start, end) of times."""
     points = [(0.0, low)]
     for start, end in times:
         points += [(start, low), (start + edge, high), (end, high), (end + edge, low)]
-    words = [f"{time:.6e} {value}" for time, value in points]
-    lines = [f"{name} {node} 0 PWL("]
-    for index in range(0, len(words), 4):
-        lines.append("+ " + " ".join(words[index:index + 4]))
-    lines.append("+ )")
-    return lines
+    return pwl_source(name, node, [f"{time:.6e} {value}" for time, value in points])
 
 
 def sampling_stimulus(inputs, codes, tick=TICK, edge=1e-9):
@@ -366,9 +368,7 @@ def sampling_stimulus(inputs, codes, tick=TICK, edge=1e-9):
     for index, x in enumerate(inputs[1:], start=1):
         start = (1 + index) * cycle + tick
         points += [(start, inputs[index - 1]), (start + edge, x)]
-    words = [f"{time:.6e} {value:.6f}" for time, value in points]
-    lines = ["VX x 0 PWL("] + ["+ " + " ".join(words[index:index + 4])
-                              for index in range(0, len(words), 4)] + ["+ )"]
+    lines = pwl_source("VX", "x", [f"{time:.6e} {value:.6f}" for time, value in points])
     for side, active in (("p", lambda unit, code: unit < code), ("n", lambda unit, code: unit >= code)):
         for unit in range(UNITS):
             times = [((2 + index) * cycle + 0.5 * tick, (2 + index) * cycle + 4.0 * tick)
@@ -381,8 +381,6 @@ def sampling_stimulus(inputs, codes, tick=TICK, edge=1e-9):
 
 def sampling_cycles(path, inputs, warmup=SAMPLING_WARMUP):
     """Source input, Vi before and Vi after its integration, one row for each input."""
-    from mahix.waveforms import crossings
-
     try:
         waves = read_waveforms(path, SAMPLING_COLUMNS)
     except WaveformError as error:

@@ -18,7 +18,7 @@ from mahix import documents
 from mahix.configs import load_toml
 from mahix.documents import list_table, paragraph
 from mahix.model import (CYCLE, FULL_SCALE, SEED, SINE_BINS, SPAN, ParameterError, decimate_rows,
-                         load_parameters, simulate, sine_inputs, sine_sndr, sndr_db)
+                         load_parameters, nominal, simulate, sine_inputs, sine_sndr, sndr_db)
 
 BEGIN         = ".. begin generated characteristics"
 END           = ".. end generated characteristics"
@@ -446,11 +446,6 @@ def median_draw(sndr):
     return int(order[(len(order) - 1) // 2])
 
 
-def nominal_parameters(parameters):
-    from mahix.model_bench import nominal
-    return nominal(parameters)
-
-
 def sndr_sweep(parameters, osr, draw, amplitudes=AMPLITUDES_DBFS):
     return np.array([sine_sndr(parameters, osr, [draw], amplitude_dbfs=level)[0]
                      for level in amplitudes])
@@ -498,11 +493,11 @@ def plot_spectrum(parameters, path):
 
 def plot_sndr(parameters, path):
     plt = pyplot()
-    nominal = nominal_parameters(parameters)
+    devices = nominal(parameters)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for osr, colour in ((128, "C0"), (32, "C1")):
         draw = median_draw(sine_sndr(parameters, osr, range(parameters.draws)))
-        axes.plot(AMPLITUDES_DBFS, sndr_sweep(nominal, osr, 0), "o-", color=colour, ms=3,
+        axes.plot(AMPLITUDES_DBFS, sndr_sweep(devices, osr, 0), "o-", color=colour, ms=3,
                   label=f"OSR {osr}, nominal devices")
         axes.plot(AMPLITUDES_DBFS, sndr_sweep(parameters, osr, draw), "s--", color=colour, ms=3,
                   label=f"OSR {osr}, median draw ({draw + 1})")

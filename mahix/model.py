@@ -122,6 +122,14 @@ def load_parameters(path):
     return Parameters(**data).check()
 
 
+def nominal(parameters, drawn=None):
+    """The same parameters with nominal devices: drawn unit weights, no offset."""
+    values = dict(vars(parameters))
+    values.update(dac_weights=[drawn or [1 / UNITS] * UNITS],
+                  sar_weights=[[4 / 7, 2 / 7, 1 / 7]], offsets=[0.0])
+    return Parameters(**values)
+
+
 # ------------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------------

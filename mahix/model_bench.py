@@ -27,7 +27,7 @@ from mahix import blocks
 from mahix.adc_dc import COLUMNS as ADC_COLUMNS, FULL_SCALE, SPAN, WAVEFORMS, evaluate
 from mahix.decimator import VREF
 from mahix.model import (BOLTZMANN, ParameterError, Parameters, dac_levels, decimate_rows,
-                         sampling_noise, simulate, sine_sndr)
+                         nominal, sampling_noise, simulate, sine_sndr)
 from mahix.waveforms import WaveformError, read_waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -231,14 +231,6 @@ def assemble(path, temperature, corner, units=None, offsets=None, noise=None, dr
                          "from 1 kHz to 1 GHz; ngspice has no periodic noise analysis"})
     parameters.notes = notes
     return parameters.check()
-
-
-def nominal(parameters, drawn=None):
-    """The same parameters with nominal devices: drawn unit weights, no offset."""
-    values = dict(vars(parameters))
-    values.update(dac_weights=[drawn or [1 / blocks.UNITS] * blocks.UNITS],
-                  sar_weights=[[4 / 7, 2 / 7, 1 / 7]], offsets=[0.0])
-    return Parameters(**values)
 
 
 # ------------------------------------------------------------------------------

@@ -382,10 +382,7 @@ def nominal_parameters(path, corner):
         raise RecordsError(f"{path}: {error}") from error
     if parameters.corner != corner:
         raise RecordsError(f"{path} holds parameters of corner {parameters.corner}, not {corner}")
-    parameters.dac_weights = [[1 / loop_model.UNITS] * loop_model.UNITS]
-    parameters.sar_weights = [[4 / 7, 2 / 7, 1 / 7]]
-    parameters.offsets = [0.0]
-    return parameters.check()
+    return loop_model.nominal(parameters).check()
 
 
 def sine_name(osr, corner):
