@@ -511,6 +511,16 @@ bench cuts short the Newton attempts ahead of gmin stepping (``itl2=10``, ``noop
 In ota_int_loop, whose DC points converge, the same options took the run from 3.6 to 6.9 s
 at ss_cold, so it runs without them.
 
+9.14 Analysis time is elapsed time
+----------------------------------
+Every deck prints ngspice's "Total analysis time" through ``rusage time``, and the first
+table of README section 7 gave those counts as CPU minutes. Two runs of one small deck on
+one core printed 4.5 s each against 1.7 s of user time from ``/usr/bin/time``, so the
+count is the elapsed time of the analysis. In the clean-clone run of 0cc7db1 the counts
+added up to 72.3 minutes against 70.9 CPU minutes for the whole of CI. The README now
+gives them as elapsed times, an upper bound on each run's CPU time, and takes CPU minutes
+only from ``/usr/bin/time`` around ``.ci/run`` and from a control group's count.
+
 10 Sine record
 ==============
 
@@ -617,3 +627,13 @@ but its ff_cold harmonic is within the resolution of the record only (``doc/reco
 section 4.3), and a at ff_cold above 1 shows that the path fit takes up the feedback gain
 in a and b. The runs of commit 9ab5c89 at tt and ff_cold gave these figures, refitted from
 their own records.
+
+10.6 Record stamps and the GDS header time
+------------------------------------------
+``make records-sine128`` stamps the files that its runs read and checks the stamp before
+it writes a table. Every records target rebuilds the quantizer core, and gdstk wrote the
+time of writing into the GDS header, so the stamp of the tt record no longer matched
+after a rebuild although the layout was the same. The tables of both corners were written
+with ``--source`` after the header times were shown to be the only difference.
+``layout/mahix_quantizer.py`` now writes a fixed header time, and two builds give equal
+files.

@@ -316,7 +316,7 @@ covers each finding now.
        corner before it was kept.
      - The clean-clone ``.ci/run`` with ``FARM_NGSPICE=0``: its wall time, CPU minutes
        and per-run table against the ceilings in ``README.md`` section 7, with the
-       comparison of every changed bench. Failure notes 9.5 to 9.13.
+       comparison of every changed bench. Failure notes 9.5 to 9.14.
    * - G2
      - serious
      - The OSR 128 sine record never completed, so the input compression b3 was never

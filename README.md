@@ -251,9 +251,12 @@ CI runs the stock ngspice build. Two clean-clone `.ci/run`s of commit 0cc7db1 (s
 with `FARM_NGSPICE=0`, each alone on the 8-core machine with an empty HOME, took 11.0 and
 12.0 minutes of wall time and 70.9 and 77.5 CPU minutes (user plus system, from
 `/usr/bin/time` around `.ci/run`), against the 160 CPU minutes that plan section 8.6
-allows before the feedback DAC and DWA. The second run also ran in a control group of its
-own, whose CPU count, 77.5 minutes, agrees with `/usr/bin/time`. On two cores that CPU
-time alone sets about 39 minutes.
+allows before the feedback DAC and DWA (200 after every step of that section). The second
+run also ran in a control group of its own, whose CPU count, 77.5 minutes, agrees with
+`/usr/bin/time`. A third run, of commit 2ef756c, whose changes after 0cc7db1 are documents
+only, took 11.6 minutes and 74.6 CPU minutes with the same table. On the two cores that
+the machine kind specifies, that CPU time alone sets about 39 minutes, against the 120
+minutes within which CI must land. No run on a 2-core machine was made.
 
 The table gives each run's minutes in the two CI runs, with the ceiling of plan section
 8.6. Every deck ends with `rusage time`, so each run's log holds ngspice's "Total analysis
@@ -281,7 +284,10 @@ printed and the times of the run folder's files.
 
 Every change of run settings was taken only where it moved no figure by more than a tenth
 of its margin to its limit and no DC conversion's decimated value. The figures were
-compared at every corner, before (commit 71f9d81) and after, with the fast build. Its
+compared at every corner, before (`signoff sim` runs of commit 71f9d81) and after, with
+the fast build, and every figure of the after column below is also the one that the CI
+runs of 0cc7db1 gave. The transistor benches ran with the extracted core and the other
+blocks as schematics, and the model rows are the model's. Its
 codes and decimated values are those of the stock build, and its currents differ from the
 stock build's in the ninth digit (power_uw by up to 0.008 uW). The changes are the
 following.
@@ -324,10 +330,12 @@ The figures that moved are listed below, worst over the runs named, before and a
 
 The quantizer_residue, comparator_memory and ota_int_offset figures are equal in every
 sample. The settings that were tried and dropped, with the figures that they moved, are in
-`doc/design_failures.rst`, notes 9.5 to 9.13.
+`doc/design_failures.rst`, notes 9.5 to 9.14.
 
 The same decks were timed alone or lightly loaded with the stock build on this machine,
-before and after, in stock CPU seconds. This machine ran the 71f9d81 `adc_dc` deck in
+before and after, in stock CPU seconds (user plus system from `/usr/bin/time` around
+`signoff sim` at tt, `adc_dc` also at ff_cold, on the decks of 71f9d81 and of each
+change). This machine ran the 71f9d81 `adc_dc` deck in
 264 to 281 s, where plan section 8.6 gives about 11.5 minutes for the earlier runs, so the
 ratios are the measure that carries over to another machine.
 
